@@ -1,0 +1,84 @@
+* Akarel output stage: cascodes, CH4, Monticelli class-AB outputs, cascode compensation
+.subckt akarel_output_stage vdd vss en foldp foldn outp outn q qb icas iab vcmfb
+
+* enable inverter
+xmie enb en vss vss sg13_hv_nmos w=1u l=1u
+xmip enb en vdd vdd sg13_hv_pmos w=2u l=1u
+
+* sink and NMOS cascode bias
+* icas sets 0.5 uA in each 2u/4u unit. The cascodes' gates sit on icas,
+* 150k above the diode, which leaves 0.3 V on the sinks at equal density.
+xmsd nsink nsink vss vss sg13_hv_nmos w=8u l=4u ng=4
+xrcn icas nsink vss rppd w=0.5u l=288u b=0
+
+* PMOS cascode bias
+* The replica has the cascodes' density, so the 175k drop is what is left
+* across the recycling mirrors' outputs.
+xmpr pcr pcr vdd vdd sg13_hv_pmos w=4u l=1u
+xrcp pcr pcasc vss rppd w=0.5u l=336u b=0
+xmpb pcasc nsink vss vss sg13_hv_nmos w=8u l=4u ng=4
+
+* class-AB bias legs
+* Each stack replicates an output device at a quarter of its current and
+* a floating-pair device at 2/7 of it, which sets 8 uA in the outputs.
+xmai iab iab vss vss sg13_hv_nmos w=8u l=4u ng=4
+xrpo rpo rpo vdd vdd sg13_hv_pmos w=15u l=1u ng=2
+xrpa vabp vabp rpo vdd sg13_hv_pmos w=4u l=1u
+xmab vabp iab vss vss sg13_hv_nmos w=8u l=4u ng=4
+xmns vabn rpo vdd vdd sg13_hv_pmos w=15u l=1u ng=2
+xrna vabn vabn rno vss sg13_hv_nmos w=2u l=1u
+xrno rno rno vss vss sg13_hv_nmos w=5u l=1u
+
+* PMOS cascodes, 14 uA a side
+xmcpp ap pcasc foldp vdd sg13_hv_pmos w=28u l=1u ng=2
+xmcpn an pcasc foldn vdd sg13_hv_pmos w=28u l=1u ng=2
+
+* floating class-AB pairs
+xmfpp bp vabp ap vdd sg13_hv_pmos w=14u l=1u ng=2
+xmfnp ap vabn bp vss sg13_hv_nmos w=7u l=1u
+xmfpn bn vabp an vdd sg13_hv_pmos w=14u l=1u ng=2
+xmfnn an vabn bn vss sg13_hv_nmos w=7u l=1u
+
+* NMOS cascodes
+xmcnp bp icas csp vss sg13_hv_nmos w=14u l=1u ng=2
+xmcnn bn icas csn vss sg13_hv_nmos w=14u l=1u ng=2
+
+* CH4 at the cascode sources
+* The nodes sit 0.3 V above vss, where only NMOS conducts.
+xch4s sl q csp vss sg13_hv_nmos w=6u l=0.45u
+xch4t sr q csn vss sg13_hv_nmos w=6u l=0.45u
+xch4u sl qb csn vss sg13_hv_nmos w=6u l=0.45u
+xch4v sr qb csp vss sg13_hv_nmos w=6u l=0.45u
+
+* sinks
+* A quarter of each sink follows vcmfb, so the common-mode loop keeps
+* its gain low and the sense pole at cm stays above its crossover.
+xmskl sl nsink vss vss sg13_hv_nmos w=42u l=4u ng=21
+xmscl sl vcmfb vss vss sg13_hv_nmos w=14u l=4u ng=7
+xmskr sr nsink vss vss sg13_hv_nmos w=42u l=4u ng=21
+xmscr sr vcmfb vss vss sg13_hv_nmos w=14u l=4u ng=7
+
+* output devices, 8 uA quiescent
+xmopp outp ap vdd vdd sg13_hv_pmos w=60u l=1u ng=4
+xmonp outp bp vss vss sg13_hv_nmos w=20u l=1u ng=2
+xmopn outn an vdd vdd sg13_hv_pmos w=60u l=1u ng=4
+xmonn outn bn vss vss sg13_hv_nmos w=20u l=1u ng=2
+
+* cascode compensation, 4.5 pF a side split between both cascode sources
+xccpp outp foldp cap_cmim w=38u l=40u
+xccnp outp csp cap_cmim w=38u l=40u
+xccpn outn foldn cap_cmim w=38u l=40u
+xccnn outn csn cap_cmim w=38u l=40u
+
+* enable pull-offs
+xmepp ap en vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmepn an en vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmenp bp enb vss vss sg13_hv_nmos w=1u l=0.45u
+xmenn bn enb vss vss sg13_hv_nmos w=1u l=0.45u
+
+* wire loads
+xw1 ap vss cparasitic c=20f
+xw2 an vss cparasitic c=20f
+xw3 bp vss cparasitic c=20f
+xw4 bn vss cparasitic c=20f
+.ends
