@@ -1,0 +1,1 @@
+"""Akarel measurement code and behavioural model."""

@@ -1,0 +1,174 @@
+"""Figures of the Akarel testbenches, computed from ngspice records."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+CHOPPER_PERIOD = 50e-6
+
+
+class MeasurementError(Exception):
+    """A record that cannot give a figure."""
+
+
+# records
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    Returns a dict of the scale and each named vector. A complex vector
+    takes two columns under one name and comes back complex.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such record")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no data line")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: NaN or infinite value")
+
+    table = {"scale": data[:, 0]}
+    for name in names:
+        columns = [index for index, title in enumerate(header) if title == name]
+        if len(columns) == 1:
+            table[name] = data[:, columns[0]]
+        elif len(columns) == 2:
+            table[name] = data[:, columns[0]] + 1j * data[:, columns[1]]
+        else:
+            raise MeasurementError(f"{path}: vector {name} not found")
+    return table
+
+
+# clock
+
+def rising_edges(time, wave, threshold):
+    """Times at which wave crosses threshold upward, interpolated."""
+    above = wave > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def check_clock(time, ck1, ck2, period=CHOPPER_PERIOD):
+    """Check that the record opens in phase 1 and that ck1 and ck2 never overlap.
+
+    Returns the rising edges of ck1, which start the whole chopper periods.
+    """
+    high = 0.5 * max(ck1.max(), ck2.max())
+    if high <= 0:
+        raise MeasurementError("clock record is flat")
+    if np.any((ck1 > high) & (ck2 > high)):
+        raise MeasurementError("ck1 and ck2 overlap")
+    starts = rising_edges(time, ck1, high)
+    seconds = rising_edges(time, ck2, high)
+    if len(starts) == 0 or len(seconds) == 0:
+        raise MeasurementError("no clock edge in the record")
+    if starts[0] > 0.05 * period or seconds[0] < starts[0]:
+        raise MeasurementError("the record does not open in phase 1 (ck1 and ck2 swapped?)")
+    steps = np.diff(starts)
+    if len(steps) and np.max(np.abs(steps - period)) > 0.01 * period:
+        raise MeasurementError("ck1 period differs from the chopper period")
+    return starts
+
+
+# averages
+
+def integral(time, wave):
+    """Trapezoidal integral on the given steps."""
+    return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time)))
+
+
+def window_mean(time, wave, start, stop):
+    """Time average of wave from start to stop, on the simulator's own steps."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]))
+    return integral(t, v) / (stop - start)
+
+
+def chopped_mean(time, wave, starts, first, periods):
+    """Mean of wave over whole chopper periods, from ck1 rising edge number first."""
+    if first + periods >= len(starts):
+        raise MeasurementError(f"record holds {len(starts)} periods, {first + periods + 1} needed")
+    return window_mean(time, wave, starts[first], starts[first + periods])
+
+
+def sine_amplitude(time, wave, frequency, start, periods):
+    """Amplitude of the component at frequency over whole periods from start.
+
+    The Fourier integrals run on the simulator's own steps, so a fast
+    chopper edge between two steps does not alias into the result.
+    """
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("sine window lies outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]))
+    phase = 2 * math.pi * frequency * t
+    scale = 2.0 / (stop - start)
+    a = scale * integral(t, v * np.sin(phase))
+    b = scale * integral(t, v * np.cos(phase))
+    return float(math.hypot(a, b))
+
+
+# loop gain
+
+def tian_loop_gain(vv, iv, vi, ii):
+    """Loop gain from the two runs of a Tian probe.
+
+    vv, iv: probe node voltage and probe current with the voltage source driven;
+    vi, ii: the same with the current source driven.
+    """
+    return -1.0 / (1.0 - 1.0 / (2.0 * (iv * vi - vv * ii) + vv + ii))
+
+
+def phase_margin(frequency, loop):
+    """Unity-gain frequency and phase margin in degrees of a loop gain."""
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    crossings = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
+    if magnitude[0] < 1.0 or len(crossings) == 0:
+        raise MeasurementError("loop gain never crosses unity from above")
+    k = crossings[0]
+    x0, x1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
+    share = x0 / (x0 - x1)
+    crossover = math.exp(math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k])))
+    angle = phase[k] + share * (phase[k + 1] - phase[k])
+    angle -= 360.0 * round(phase[0] / 360.0)
+    return crossover, 180.0 + angle
+
+
+# start-up
+
+def settling_time(time, wave, start, tolerance=0.05):
+    """Time after start until wave stays within tolerance of its final value.
+
+    The final value is the mean over the last tenth of the record.
+    """
+    tail = time >= time[-1] - 0.1 * (time[-1] - start)
+    final = float(np.mean(wave[tail]))
+    if final == 0:
+        raise MeasurementError("final value is zero")
+    outside = np.nonzero((time >= start) & (np.abs(wave - final) > tolerance * abs(final)))[0]
+    if len(outside) == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last + 1 >= len(time) or time[last + 1] >= time[-1] - 0.1 * (time[-1] - start):
+        raise MeasurementError("wave has not settled before the end of the record")
+    return float(time[last + 1] - start), final

@@ -1,0 +1,229 @@
+"""Print the figures of one Akarel testbench from the records in $SIGNOFF_DIR.
+
+Usage: python3 -m akarel.post BENCH
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from akarel.measure import (
+    CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, phase_margin,
+    read_table, settling_time, sine_amplitude, tian_loop_gain, window_mean,
+)
+
+DESIGN_GAIN = {"0000": 20.0, "0010": 100.0, "0100": 200.0, "1111": 320.0}
+STEP_INPUT = 5e-3
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def transient(name, extra=()):
+    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(ck1)", "v(ck2)", *extra]
+    table = read_table(run_dir() / name, names)
+    time = table["scale"]
+    out = table["v(outp)"] - table["v(outn)"]
+    vin = table["v(inp)"] - table["v(inn)"]
+    return table, time, out, vin
+
+
+def step_gain(time, out, vin, starts, before, after, periods=2):
+    """Gain from the change of the chopper-averaged input to that of the output."""
+    out_change = chopped_mean(time, out, starts, after, periods) - chopped_mean(time, out, starts, before, periods)
+    in_change = chopped_mean(time, vin, starts, after, periods) - chopped_mean(time, vin, starts, before, periods)
+    if abs(in_change) < 1e-4:
+        raise MeasurementError(f"input moved by only {in_change * 1e3:.3g} mV")
+    return out_change / in_change, in_change
+
+
+# benches
+
+def step():
+    table, time, out, vin = transient("step.txt")
+    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
+    gain, in_change = step_gain(time, out, vin, starts, before=2, after=5)
+    return {"out_step_mv": gain * STEP_INPUT * 1e3, "in_step_mv": in_change * 1e3, "gain": gain}
+
+
+def offset():
+    table, time, out, vin = transient("offset.txt")
+    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
+    # The offset that CH1 drives across the bridge is the amplifier's own,
+    # so v(inp, inn) is printed beside the figure and not subtracted.
+    mean_out = chopped_mean(time, out, starts, 4, 8)
+    window = (time >= starts[4]) & (time <= starts[12])
+    mid = supply() / 2
+    swing = max(np.max(np.abs(table["v(outp)"][window] - mid)), np.max(np.abs(table["v(outn)"][window] - mid)))
+    return {
+        "vos_uv": abs(mean_out) / DESIGN_GAIN["0010"] * 1e6,
+        "vos_signed_uv": mean_out / DESIGN_GAIN["0010"] * 1e6,
+        "vin_uv": chopped_mean(time, vin, starts, 4, 8) * 1e6,
+        "ripple_mv": (np.max(out[window]) - np.min(out[window])) * 1e3,
+        "swing_v": swing,
+    }
+
+
+def gain():
+    table, time, out, vin = transient("gain.txt")
+    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
+    measured, _ = step_gain(time, out, vin, starts, before=1, after=6, periods=4)
+    return {"gain": measured, "error_pct": (measured / DESIGN_GAIN["0010"] - 1) * 100}
+
+
+def psrr():
+    table, time, out, vin = transient("psrr.txt", extra=["v(sup)"])
+    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
+    ripple = sine_amplitude(time, table["v(sup)"], 1e3, starts[4], 2)
+    output = sine_amplitude(time, out, 1e3, starts[4], 2)
+    referred = output / DESIGN_GAIN["0010"]
+    return {
+        "psrr_db": 20 * math.log10(ripple / referred),
+        "supply_ripple_mv": ripple * 1e3,
+        "vin_ripple_uv": sine_amplitude(time, vin, 1e3, starts[4], 2) * 1e6,
+    }
+
+
+def current():
+    table = read_table(run_dir() / "current.txt", ["i(vsense)", "v(ck1)", "v(ck2)"])
+    time = table["scale"]
+    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
+    return {"idd_ua": chopped_mean(time, table["i(vsense)"], starts, 2, 2) * 1e6}
+
+
+def noise():
+    gain = read_table(run_dir() / "noise_gain.txt", ["gain"])["gain"]
+    output = read_table(run_dir() / "noise_out.txt", ["onoise_spectrum"])["onoise_spectrum"]
+    density = float(np.abs(output[0]) / np.abs(gain[0]))
+    return {"in_nv": density * 1e9, "gain": float(np.abs(gain[0]))}
+
+
+def psrr_hf():
+    table = read_table(run_dir() / "psrr_hf.txt", ["signal", "supply"])
+    return {"psrr_db": 20 * math.log10(abs(table["signal"][0]) / abs(table["supply"][0]))}
+
+
+def loop_margin(voltage_run, current_run):
+    first = read_table(run_dir() / voltage_run, ["vv", "iv"])
+    second = read_table(run_dir() / current_run, ["vi", "ii"])
+    if not np.array_equal(first["scale"], second["scale"]):
+        raise MeasurementError("the two probe runs have different frequencies")
+    loop = tian_loop_gain(first["vv"], first["iv"], second["vi"], second["ii"])
+    return phase_margin(first["scale"], loop)
+
+
+def loop():
+    crossover, margin = loop_margin("loop_v.txt", "loop_i.txt")
+    return {"pm_deg": margin, "fc_khz": crossover / 1e3}
+
+
+def cmfb():
+    figures = {}
+    margins = []
+    for code in ("0000", "1111"):
+        crossover, margin = loop_margin(f"cmfb_v_{code}.txt", f"cmfb_i_{code}.txt")
+        margins.append(margin)
+        figures[f"fc_{code}_khz"] = crossover / 1e3
+        figures[f"pm_{code}_deg"] = margin
+    figures["pm_deg"] = min(margins)
+    return figures
+
+
+def startup():
+    table = read_table(run_dir() / "startup.txt", ["i(vsense)", "v(outp)", "v(outn)", "v(sup)"])
+    time = table["scale"]
+    ramp = float(os.environ.get("SIGNOFF_RAMP", "nan"))
+    if not math.isfinite(ramp):
+        raise MeasurementError("SIGNOFF_RAMP is not set")
+    settle, final = settling_time(time, table["i(vsense)"], ramp)
+    tail = time >= time[-1] - 20e-6
+    common = np.mean((table["v(outp)"][tail] + table["v(outn)"][tail]) / 2)
+    return {
+        "time_us": settle * 1e6,
+        "idd_ua": final * 1e6,
+        "cm_error_mv": (common - supply() / 2) * 1e3,
+    }
+
+
+def full_scale():
+    figures = {}
+    worst = 0.0
+    for code in ("0100", "1111"):
+        table, time, out, vin = transient(f"full_scale_{code}.txt")
+        starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
+        measured, _ = step_gain(time, out, vin, starts, before=1, after=4)
+        error = (measured / DESIGN_GAIN[code] - 1) * 100
+        figures[f"error_{code}_pct"] = error
+        figures[f"out_{code}_v"] = chopped_mean(time, out, starts, 4, 2)
+        if abs(error) > abs(worst):
+            worst = error
+    figures["error_pct"] = worst
+    return figures
+
+
+def clock_stop():
+    table, time, out, vin = transient("clock_stop.txt")
+    ck1, ck2 = table["v(ck1)"], table["v(ck2)"]
+    running = time < 200e-6
+    check_clock(time[running], ck1[running], ck2[running])
+    restart = 1.2e-3
+    later = time >= restart
+    starts = check_clock(time[later] - restart, ck1[later], ck2[later]) + restart
+    stopped = (time > 200e-6) & (time < restart)
+    mid = supply() / 2
+    deviation = max(np.max(np.abs(table["v(outp)"][stopped] - mid)), np.max(np.abs(table["v(outn)"][stopped] - mid)))
+    gain, _ = step_gain(time, out, vin, starts, before=0, after=3)
+    return {"stopped_dev_mv": deviation * 1e3, "out_step_mv": gain * STEP_INPUT * 1e3}
+
+
+def enable():
+    table, time, out, vin = transient("enable.txt", extra=["i(vsense)"])
+    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
+    before = chopped_mean(time, out, starts, 1, 2) / chopped_mean(time, vin, starts, 1, 2)
+    after = chopped_mean(time, out, starts, 8, 2) / chopped_mean(time, vin, starts, 8, 2)
+    return {
+        "idd_off_ua": window_mean(time, table["i(vsense)"], 200e-6, 300e-6) * 1e6,
+        "recovery_pct": (after / before - 1) * 100,
+    }
+
+
+BENCHES = {
+    "step": step, "offset": offset, "gain": gain, "psrr": psrr, "current": current,
+    "noise": noise, "psrr_hf": psrr_hf, "loop": loop, "cmfb": cmfb, "startup": startup,
+    "full_scale": full_scale, "clock_stop": clock_stop, "enable": enable,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m akarel.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

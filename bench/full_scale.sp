@@ -1,0 +1,27 @@
+* Akarel +-2 V differential full scale at codes 0100 and 1111
+.include $ROOT/circuit/akarel_cfia.sp
+.include $ROOT/bench/fixture.inc
+.include $ROOT/bench/clock.inc
+.param g0=0 g1=0 g2=1 g3=0
+.param vstep=20m
+vsup sup 0 {vdd}
+ven ens 0 {vdd}
+* The input is half of vs, so vs = 20 mV gives 2 V out at gain 200.
+vs bx 0 pwl(0 {-vstep} 150.5u {-vstep} 150.51u {vstep})
+xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
+.control
+set wr_vecnames
+set wr_singlescale
+save outp outn inp inn ck1 ck2
+tran 20n 302u
+wrdata full_scale_0100.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
+alterparam g0=1
+alterparam g1=1
+alterparam g2=1
+alterparam g3=1
+alterparam vstep=12.5m
+reset
+tran 20n 302u
+wrdata full_scale_1111.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
+.endc
+.end

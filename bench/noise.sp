@@ -1,0 +1,23 @@
+* Akarel input-referred noise at 20 kHz, gain 100, choppers held in phase 1
+.include $ROOT/circuit/akarel_cfia.sp
+.include $ROOT/bench/fixture.inc
+.param g0=0 g1=1 g2=0 g3=0
+vsup sup 0 {vdd}
+ven ens 0 {vdd}
+vck1 ck1s 0 {vdd}
+vck2 ck2s 0 0
+vs bx 0 dc 0 ac 1
+xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
+.control
+set wr_vecnames
+set wr_singlescale
+ac lin 1 20k 20k
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata noise_gain.txt gain
+* ngspice refers inoise to vs, which moves the input by only half its value,
+* so only the output noise is kept.
+noise v(outp, outn) vs lin 1 20k 20k
+setplot noise1
+wrdata noise_out.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,18 @@
+* Akarel 5 mV bridge step at gain 100
+.include $ROOT/circuit/akarel_cfia.sp
+.include $ROOT/bench/fixture.inc
+.include $ROOT/bench/clock.inc
+.param g0=0 g1=1 g2=0 g3=0
+vsup sup 0 {vdd}
+ven ens 0 {vdd}
+* The series source moves v(inp, inn) by about half its value.
+vs bx 0 pwl(0 0 200.5u 0 200.51u -10m)
+xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
+.control
+set wr_vecnames
+set wr_singlescale
+save outp outn inp inn ck1 ck2
+tran 20n 352u
+wrdata step.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
+.endc
+.end
