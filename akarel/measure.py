@@ -66,6 +66,7 @@ def check_clock(time, ck1, ck2, period=CHOPPER_PERIOD):
     """Check that the record opens in phase 1 and that ck1 and ck2 never overlap.
 
     Returns the rising edges of ck1, which start the whole chopper periods.
+    The record may open with ck1 already high.
     """
     high = 0.5 * max(ck1.max(), ck2.max())
     if high <= 0:
@@ -76,7 +77,8 @@ def check_clock(time, ck1, ck2, period=CHOPPER_PERIOD):
     seconds = rising_edges(time, ck2, high)
     if len(starts) == 0 or len(seconds) == 0:
         raise MeasurementError("no clock edge in the record")
-    if starts[0] > 0.05 * period or seconds[0] < starts[0]:
+    opens_high = ck1[0] > high and ck2[0] < high
+    if not opens_high and (starts[0] > 0.05 * period or seconds[0] < starts[0]):
         raise MeasurementError("the record does not open in phase 1 (ck1 and ck2 swapped?)")
     steps = np.diff(starts)
     if len(steps) and np.max(np.abs(steps - period)) > 0.01 * period:

@@ -56,7 +56,7 @@ def step_gain(time, out, vin, starts, before, after, periods=2):
 def step():
     table, time, out, vin = transient("step.txt")
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    gain, in_change = step_gain(time, out, vin, starts, before=2, after=5)
+    gain, in_change = step_gain(time, out, vin, starts, before=1, after=4)
     return {"out_step_mv": gain * STEP_INPUT * 1e3, "in_step_mv": in_change * 1e3, "gain": gain}
 
 
@@ -65,14 +65,14 @@ def offset():
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
     # The offset that CH1 drives across the bridge is the amplifier's own,
     # so v(inp, inn) is printed beside the figure and not subtracted.
-    mean_out = chopped_mean(time, out, starts, 4, 8)
-    window = (time >= starts[4]) & (time <= starts[12])
+    mean_out = chopped_mean(time, out, starts, 3, 8)
+    window = (time >= starts[3]) & (time <= starts[11])
     mid = supply() / 2
     swing = max(np.max(np.abs(table["v(outp)"][window] - mid)), np.max(np.abs(table["v(outn)"][window] - mid)))
     return {
         "vos_uv": abs(mean_out) / DESIGN_GAIN["0010"] * 1e6,
         "vos_signed_uv": mean_out / DESIGN_GAIN["0010"] * 1e6,
-        "vin_uv": chopped_mean(time, vin, starts, 4, 8) * 1e6,
+        "vin_uv": chopped_mean(time, vin, starts, 3, 8) * 1e6,
         "ripple_mv": (np.max(out[window]) - np.min(out[window])) * 1e3,
         "swing_v": swing,
     }
@@ -81,20 +81,20 @@ def offset():
 def gain():
     table, time, out, vin = transient("gain.txt")
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    measured, _ = step_gain(time, out, vin, starts, before=1, after=6, periods=4)
+    measured, _ = step_gain(time, out, vin, starts, before=0, after=5, periods=4)
     return {"gain": measured, "error_pct": (measured / DESIGN_GAIN["0010"] - 1) * 100}
 
 
 def psrr():
     table, time, out, vin = transient("psrr.txt", extra=["v(sup)"])
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    ripple = sine_amplitude(time, table["v(sup)"], 1e3, starts[4], 2)
-    output = sine_amplitude(time, out, 1e3, starts[4], 2)
+    ripple = sine_amplitude(time, table["v(sup)"], 1e3, starts[3], 2)
+    output = sine_amplitude(time, out, 1e3, starts[3], 2)
     referred = output / DESIGN_GAIN["0010"]
     return {
         "psrr_db": 20 * math.log10(ripple / referred),
         "supply_ripple_mv": ripple * 1e3,
-        "vin_ripple_uv": sine_amplitude(time, vin, 1e3, starts[4], 2) * 1e6,
+        "vin_ripple_uv": sine_amplitude(time, vin, 1e3, starts[3], 2) * 1e6,
     }
 
 
@@ -102,7 +102,7 @@ def current():
     table = read_table(run_dir() / "current.txt", ["i(vsense)", "v(ck1)", "v(ck2)"])
     time = table["scale"]
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    return {"idd_ua": chopped_mean(time, table["i(vsense)"], starts, 2, 2) * 1e6}
+    return {"idd_ua": chopped_mean(time, table["i(vsense)"], starts, 1, 2) * 1e6}
 
 
 def noise():
@@ -165,10 +165,10 @@ def full_scale():
     for code in ("0100", "1111"):
         table, time, out, vin = transient(f"full_scale_{code}.txt")
         starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-        measured, _ = step_gain(time, out, vin, starts, before=1, after=4)
+        measured, _ = step_gain(time, out, vin, starts, before=0, after=3)
         error = (measured / DESIGN_GAIN[code] - 1) * 100
         figures[f"error_{code}_pct"] = error
-        figures[f"out_{code}_v"] = chopped_mean(time, out, starts, 4, 2)
+        figures[f"out_{code}_v"] = chopped_mean(time, out, starts, 3, 2)
         if abs(error) > abs(worst):
             worst = error
     figures["error_pct"] = worst
@@ -193,8 +193,8 @@ def clock_stop():
 def enable():
     table, time, out, vin = transient("enable.txt", extra=["i(vsense)"])
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    before = chopped_mean(time, out, starts, 1, 2) / chopped_mean(time, vin, starts, 1, 2)
-    after = chopped_mean(time, out, starts, 8, 2) / chopped_mean(time, vin, starts, 8, 2)
+    before = chopped_mean(time, out, starts, 0, 2) / chopped_mean(time, vin, starts, 0, 2)
+    after = chopped_mean(time, out, starts, 7, 2) / chopped_mean(time, vin, starts, 7, 2)
     return {
         "idd_off_ua": window_mean(time, table["i(vsense)"], 200e-6, 300e-6) * 1e6,
         "recovery_pct": (after / before - 1) * 100,

@@ -21,10 +21,10 @@ def write_record(path, scale_name, scale, vectors):
 
 
 def chopper_clock(time, period=50e-6, gap=200e-9, swapped=False):
-    """ck1 and ck2 of the bench: phase 1 first, gaps centred on the phase boundaries."""
-    phase = np.mod(time - gap / 2, period)
-    ck1 = np.where(phase < period / 2 - gap, 3.3, 0.0)
-    ck2 = np.where((phase >= period / 2) & (phase < period - gap), 3.3, 0.0)
+    """ck1 and ck2 of the bench: ck1 high from the start, gaps centred on the phase boundaries."""
+    phase = np.mod(time, period)
+    ck1 = np.where(((phase >= gap / 2) & (phase < period / 2 - gap / 2)) | (time < gap / 2), 3.3, 0.0)
+    ck2 = np.where((phase >= period / 2 + gap / 2) & (phase < period - gap / 2), 3.3, 0.0)
     return (ck2, ck1) if swapped else (ck1, ck2)
 
 

@@ -81,7 +81,7 @@ def test_chopped_square_gives_its_offset():
     offset = 3e-3
     wave = offset + trapezoid(time, 0.05)
     starts = check_clock(time, ck1, ck2)
-    assert chopped_mean(time, wave, starts, 4, 8) == pytest.approx(offset, abs=2e-5)
+    assert chopped_mean(time, wave, starts, 3, 8) == pytest.approx(offset, abs=2e-5)
 
 
 def test_swapped_clock_fails():

@@ -1,0 +1,29 @@
+# Akarel: set up, test and sign off
+
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(CURDIR)/$(VENV)/bin
+
+.PHONY: all setup test signoff plots clean
+
+all: test signoff
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+# signoff runs each bench's post step with the python3 that PATH finds first
+signoff: setup
+	PATH=$(BIN):$$PATH signoff run signoff/akarel.toml
+
+plots: setup
+	PATH=$(BIN):$$PATH $(VENV)/bin/python -m akarel.plots
+
+clean:
+	rm -rf build
