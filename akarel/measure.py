@@ -14,6 +14,24 @@ class MeasurementError(Exception):
 
 # records
 
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A number as SPICE writes it, with an optional scale suffix (1u, 2.5meg)."""
+    text = text.strip().lower()
+    for suffix in sorted(SPICE_SCALE, key=len, reverse=True):
+        if text.endswith(suffix):
+            try:
+                return float(text[: -len(suffix)]) * SPICE_SCALE[suffix]
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"not a SPICE number: {text!r}") from None
+
+
 def read_table(path, names):
     """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
 

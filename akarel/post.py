@@ -12,7 +12,7 @@ import numpy as np
 
 from akarel.measure import (
     CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, phase_margin,
-    read_table, settling_time, sine_amplitude, tian_loop_gain, window_mean,
+    read_table, settling_time, sine_amplitude, spice_number, tian_loop_gain, window_mean,
 )
 
 DESIGN_GAIN = {"0000": 20.0, "0010": 100.0, "0100": 200.0, "1111": 320.0}
@@ -146,9 +146,9 @@ def cmfb():
 def startup():
     table = read_table(run_dir() / "startup.txt", ["i(vsense)", "v(outp)", "v(outn)", "v(sup)"])
     time = table["scale"]
-    ramp = float(os.environ.get("SIGNOFF_RAMP", "nan"))
-    if not math.isfinite(ramp):
+    if "SIGNOFF_RAMP" not in os.environ:
         raise MeasurementError("SIGNOFF_RAMP is not set")
+    ramp = spice_number(os.environ["SIGNOFF_RAMP"])
     settle, final = settling_time(time, table["i(vsense)"], ramp)
     tail = time >= time[-1] - 20e-6
     common = np.mean((table["v(outp)"][tail] + table["v(outn)"][tail]) / 2)

@@ -2,8 +2,9 @@
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
 .param g0=0 g1=1 g2=0 g3=0
-vsup sup 0 {vdd}
-ven ens 0 {vdd}
+* The supply ramps up from zero, so no operating point is needed.
+vsup sup 0 pwl(0 0 1u {vdd})
+een ens 0 sup 0 1
 vck1p ck1p 0 pulse({vdd} 0 24.9u 10n 10n 25.19u 50u)
 vck2p ck2p 0 pulse(0 {vdd} 25.1u 10n 10n 24.79u 50u)
 * the clock stops low from 200 us to 1.2 ms, inside a gap
@@ -16,7 +17,7 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2
-tran 20n 1.502m
+tran 20n 1.502m uic
 wrdata clock_stop.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end

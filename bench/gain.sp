@@ -3,15 +3,16 @@
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/clock.inc
 .param g0=0 g1=1 g2=0 g3=0
-vsup sup 0 {vdd}
-ven ens 0 {vdd}
+* The supply ramps up from zero, so no operating point is needed.
+vsup sup 0 pwl(0 0 1u {vdd})
+een ens 0 sup 0 1
 vs bx 0 pwl(0 -10m 250.5u -10m 250.51u 10m)
 xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 .control
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2
-tran 20n 502u
+tran 20n 502u uic
 wrdata gain.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end

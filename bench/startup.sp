@@ -14,7 +14,8 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save vsense#branch outp outn sup
-tran 50n {ramp + 300u}
+* long enough for the 1 ms ramp and 300 us after it
+tran 50n 1.3m
 wrdata startup.txt i(vsense) v(outp) v(outn) v(sup)
 .endc
 .end

@@ -8,6 +8,8 @@ xcm vdd vss en cm icm vcmfb akarel_cmfb
 xnet vdd vss outp outn fbp fbn cm g0 g1 g2 g3 akarel_gain_network
 
 * estimated wire loads
+xwip inp vss cparasitic c=50f
+xwin inn vss cparasitic c=50f
 xwfp fbp vss cparasitic c=40f
 xwfn fbn vss cparasitic c=40f
 xwcm cm vss cparasitic c=30f

@@ -125,9 +125,11 @@ xmp7 s3p g3b s3n vdd sg13_hv_pmos w=18u l=0.45u ng=2
 xmn8 g3b g3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmp8 g3b g3 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 
-* common-mode feed-forward, 0.4 pF each
+* common-mode feed-forward, 2 pF each
+* cm also sees Gm2's gate capacitance through the base halves, so 0.4 pF left
+* 38 degrees in the common-mode loop; 2 pF brings it above 60.
 * The bottom plate is placed on the output so that its substrate capacitance stays off cm.
-xc1 cm outp cap_cmim w=16.28e-6 l=16.28e-6
-xc2 cm outn cap_cmim w=16.28e-6 l=16.28e-6
+xc1 cm outp cap_cmim w=36.5e-6 l=36.5e-6
+xc2 cm outn cap_cmim w=36.5e-6 l=36.5e-6
 
 .ends akarel_gain_network

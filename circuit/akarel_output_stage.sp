@@ -71,6 +71,10 @@ xccpn outn foldn cap_cmim w=38u l=40u
 xccnn outn csn cap_cmim w=38u l=40u
 
 * enable pull-offs
+* The floating pairs' gates are pulled off too, or the pairs would conduct
+* between the pulled-up and pulled-down output gates.
+xmepa vabp en vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmena vabn enb vss vss sg13_hv_nmos w=1u l=0.45u
 xmepp ap en vdd vdd sg13_hv_pmos w=1u l=0.45u
 xmepn an en vdd vdd sg13_hv_pmos w=1u l=0.45u
 xmenp bp enb vss vss sg13_hv_nmos w=1u l=0.45u

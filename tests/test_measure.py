@@ -5,7 +5,7 @@ import pytest
 
 from akarel.measure import (
     MeasurementError, check_clock, chopped_mean, phase_margin, read_table,
-    settling_time, sine_amplitude, window_mean,
+    settling_time, sine_amplitude, spice_number, window_mean,
 )
 from conftest import chopper_clock, write_record
 
@@ -163,3 +163,12 @@ def test_dead_current_fails_settling():
     time = np.linspace(0, 100e-6, 101)
     with pytest.raises(MeasurementError, match="zero"):
         settling_time(time, np.zeros_like(time), 10e-6)
+
+
+def test_spice_numbers():
+    assert spice_number("1u") == pytest.approx(1e-6)
+    assert spice_number("1m") == pytest.approx(1e-3)
+    assert spice_number("2.5meg") == pytest.approx(2.5e6)
+    assert spice_number("3e-6") == pytest.approx(3e-6)
+    with pytest.raises(MeasurementError):
+        spice_number("fast")

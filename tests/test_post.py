@@ -177,7 +177,7 @@ def test_garbled_current_record_fails(run_dir):
 
 
 def test_startup_time_and_current(run_dir, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_RAMP", "1e-6")
+    monkeypatch.setenv("SIGNOFF_RAMP", "1u")
     time = np.linspace(0, 301e-6, 30101)
     current = np.where(time < 1e-6, 0.0, 90e-6 * (1 - np.exp(-(time - 1e-6) / 5e-6)))
     mid = np.full_like(time, 1.65 + 0.02)

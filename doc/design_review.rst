@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed by reading only, before any circuit existed, and the
+findings below were fixed in the plan. A second reading later added three cases
+(S1 to S3). Each finding keeps the bench, test or run that guards it. "Not yet
+built" means that its guard is on the pending list (``signoff/pending``).
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Guard and state
+   * - R1
+     - Chopper ripple G·Vos at gain 200 and 320 adds to the ±2 V full scale and
+       clips the outputs at ss_cold with 40/2 µm input halves.
+     - serious
+     - Input sides of 800 µm² (two 100/4 µm halves), recycling mirror devices
+       of 210 µm² and more.
+     - Bench ``full_scale`` (codes 0100 and 1111, ss_cold, 10 samples), project
+       row ``full_scale``. The offset bench prints the ripple and the largest
+       output excursion. Built.
+   * - R2
+     - The bridge draws 330 µA from the same supply, so a current read at the
+       shared node hides a dead bias.
+     - serious
+     - The amplifier's vdd pin has its own 0 V sense source; every current
+       figure reads it.
+     - Fault ``tests/faults/no_startup.patch`` removes the start-up device and
+       must fail ``startup_current``. The startup bench prints the output
+       common-mode error. Built.
+   * - R3
+     - Both clock pins low (gap, stopped clock, static bench) opened CH3 and CH4,
+       and the folding nodes collapsed.
+     - serious
+     - CH3 and CH4 switch on q and qb, so one state is always closed. The clock
+       driver latches its phase (see S2).
+     - Bench ``clock_stop`` (1 ms stop and restart), project rows on the
+       stopped output and the step after restart. Built. The offset bench at
+       20 ns and 200 ns gaps is not yet built.
+   * - R4
+     - Phase margin summed to about 54° at tt with Cm = 3 pF.
+     - moderate
+     - Cascode compensation with 4.5 pF a side split between the two cascode
+       sources, output pole above 5·f_c.
+     - Bench ``loop`` at the three corners (``phase_margin`` row). The runs at
+       the passive crossings are not yet made.
+   * - R5
+     - Enable reached only the bias.
+     - moderate
+     - en turns off the clock driver, the CMFB divider and tail, the output
+       gates and the floating pairs' gates.
+     - Bench ``enable``, project row on the disabled current. Built.
+   * - R6
+     - Gm1/Gm2 ratio mismatch took the whole ±1.5 % of the gain row.
+     - serious
+     - Gm1 and Gm2 share the recycling mirrors, so K cancels; tails of 833 µm²
+       from one reference; 400 µm² input halves.
+     - Gain row with 8 samples at three corners. The input-stage block bench
+       printing Gm1/Gm2 over 10 seeds is not yet built.
+   * - R7
+     - The bench CPU table did not add up.
+     - moderate
+     - Transient benches start from a supply ramp and measure after three to
+       four periods; the table is corrected from measured times.
+     - CPU time per bench at tt in the design notes. Built.
+   * - R8
+     - One gate per gain branch with all centres joined left half of each off
+       branch in circuit (code 0010 gave 152).
+     - serious
+     - Each switched branch has its own gate at its own floating centre; only
+       the base branch is tapped for cm.
+     - Bench ``gain_network`` over all 16 codes. Built.
+   * - R9
+     - One probe cannot measure a fully differential loop.
+     - serious
+     - One Tian probe in each output wire, driven in opposite phase (loop) and
+       in phase (cmfb).
+     - pytest on a fully differential two-pole case with known differential and
+       common-mode margins (``tests/test_post.py``). Built. The cross-check
+       against a gain-20 step overshoot is not yet built.
+   * - R10
+     - The cm sense node puts a low pole in a fast common-mode loop.
+     - serious
+     - A quarter of each sink steered by vcmfb, feed-forward capacitors from the
+       outputs to cm (2 pF each, see the design notes).
+     - Bench ``cmfb`` at codes 0000 and 1111 at every corner. Built. The
+       common-mode step transient is not yet built.
+   * - R11
+     - The bench's series source moves the input by half its value.
+     - moderate
+     - Every gain and noise figure is referred to the measured v(inp, inn).
+     - pytest cases on the referral; the step bench prints ``in_step_mv``.
+       Built.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Guard and state
+   * - S1
+     - The offset bench subtracted v(inp, inn), which holds the offset that
+       CH1's injection drives across the bridge, so a balanced bridge could
+       pass with 40 µV of true offset.
+     - serious
+     - Vos is the mean output over eight whole periods divided by the design
+       gain, with the bridge balanced; v(inp, inn) is printed beside it and not
+       subtracted.
+     - Bench ``offset`` and its pytest cases. Fixed.
+   * - S2
+     - Treating the clock gap as phase 1 made phase 1 longer than phase 2 by the
+       gap (0.8 % at 200 ns), and p1 and p2 then changed together.
+     - serious
+     - The clock driver latches the phase (ck1 sets phase 1, ck2 phase 2, both
+       low hold, en low forces phase 1) and makes its own dead time.
+     - Bench ``clock_driver``: q duty error 0.2 ns at 20 ns, 200 ns and 1 µs
+       gaps, dead time 88 ns at tt. Fixed.
+   * - S3
+     - Probes on the fbp and fbn wires would miss the common-mode loop.
+     - serious
+     - Both probes sit in the outp and outn wires between the output stage and
+       the gain network, with the 5 pF loads on the stage side and the
+       feed-forward capacitors on the network side.
+     - Benches ``loop`` and ``cmfb`` through ``bench/probed_top.inc``. The case
+       held: with the probes there, the cmfb bench read 38° with 0.4 pF
+       feed-forward capacitors, which led to the 2 pF fix. Fixed.
