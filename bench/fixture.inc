@@ -4,6 +4,9 @@ rb1 sup inp 10k
 rb2 inp 0 10k
 rb3 sup inn 10k
 rb4 inn bx 10k
+* bridge and wiring capacitance at the inputs
+cbp inp 0 1p
+cbn inn 0 1p
 rck1 ck1s ck1 1k
 rck2 ck2s ck2 1k
 ren ens en 10k

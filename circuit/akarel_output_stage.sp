@@ -7,15 +7,18 @@ xmip enb en vdd vdd sg13_hv_pmos w=2u l=1u
 
 * sink and NMOS cascode bias
 * icas sets 0.5 uA in each 2u/4u unit. The cascodes' gates sit on icas,
-* 150k above the diode, which leaves 0.3 V on the sinks at equal density.
+* 260k above the diode, which leaves about 0.45 V on the sinks at equal density.
+* The sinks must stay well in saturation: the cascodes are not chopped, and
+* their Vgs mismatch times the sinks' output conductance is an offset current
+* that CH4 does not modulate.
 xmsd nsink nsink vss vss sg13_hv_nmos w=8u l=4u ng=4
-xrcn icas nsink vss rppd w=0.5u l=288u b=0
+xrcn icas nsink vss rppd w=0.5u l=500u b=0
 
 * PMOS cascode bias
-* The replica has the cascodes' density, so the 175k drop is what is left
-* across the recycling mirrors' outputs.
-xmpr pcr pcr vdd vdd sg13_hv_pmos w=4u l=1u
-xrcp pcr pcasc vss rppd w=0.5u l=336u b=0
+* The replica has the cascodes' density, so the 260k drop is what is left
+* across the recycling mirrors' outputs, for the same reason as at the sinks.
+xmpr pcr pcr vdd vdd sg13_hv_pmos w=16u l=4u ng=2
+xrcp pcr pcasc vss rppd w=0.5u l=500u b=0
 xmpb pcasc nsink vss vss sg13_hv_nmos w=8u l=4u ng=4
 
 * class-AB bias legs
@@ -30,8 +33,9 @@ xrna vabn vabn rno vss sg13_hv_nmos w=2u l=1u
 xrno rno rno vss vss sg13_hv_nmos w=5u l=1u
 
 * PMOS cascodes, 14 uA a side
-xmcpp ap pcasc foldp vdd sg13_hv_pmos w=28u l=1u ng=2
-xmcpn an pcasc foldn vdd sg13_hv_pmos w=28u l=1u ng=2
+* 450 um2 each keeps their unchopped Vgs mismatch near 0.2 mV
+xmcpp ap pcasc foldp vdd sg13_hv_pmos w=112u l=4u ng=8
+xmcpn an pcasc foldn vdd sg13_hv_pmos w=112u l=4u ng=8
 
 * floating class-AB pairs
 xmfpp bp vabp ap vdd sg13_hv_pmos w=14u l=1u ng=2
@@ -40,8 +44,8 @@ xmfpn bn vabp an vdd sg13_hv_pmos w=14u l=1u ng=2
 xmfnn an vabn bn vss sg13_hv_nmos w=7u l=1u
 
 * NMOS cascodes
-xmcnp bp icas csp vss sg13_hv_nmos w=14u l=1u ng=2
-xmcnn bn icas csn vss sg13_hv_nmos w=14u l=1u ng=2
+xmcnp bp icas csp vss sg13_hv_nmos w=56u l=4u ng=4
+xmcnn bn icas csn vss sg13_hv_nmos w=56u l=4u ng=4
 
 * CH4 at the cascode sources
 * The nodes sit 0.3 V above vss, where only NMOS conducts.
