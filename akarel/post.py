@@ -78,6 +78,23 @@ def offset():
     }
 
 
+def offset_phases():
+    """Offset held in each chopper phase: half their difference is the raw offset
+    that chopping modulates, their mean the part that it does not."""
+    table = read_table(run_dir() / "offset_phases.txt", ["v(outp)", "v(outn)"])
+    time = table["scale"]
+    out = table["v(outp)"] - table["v(outn)"]
+    first = window_mean(time, out, 80e-6, 100e-6) / DESIGN_GAIN["0010"]
+    second = window_mean(time, out, 180e-6, 200e-6) / DESIGN_GAIN["0010"]
+    return {"raw_uv": (first - second) / 2 * 1e6, "unchopped_uv": (first + second) / 2 * 1e6}
+
+
+def gm_ratio():
+    table = read_table(run_dir() / "gm_ratio.txt", ["first", "gm2"])
+    gm1, gm2 = abs(table["first"][0]), abs(table["gm2"][0])
+    return {"gm1_us": gm1 * 1e6, "gm2_us": gm2 * 1e6, "ratio_error_pct": (gm1 / gm2 - 1) * 100}
+
+
 def gain():
     table, time, out, vin = transient("gain.txt")
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
@@ -202,7 +219,7 @@ def enable():
 
 
 BENCHES = {
-    "step": step, "offset": offset, "gain": gain, "psrr": psrr, "current": current,
+    "step": step, "offset": offset, "offset_phases": offset_phases, "gm_ratio": gm_ratio, "gain": gain, "psrr": psrr, "current": current,
     "noise": noise, "psrr_hf": psrr_hf, "loop": loop, "cmfb": cmfb, "startup": startup,
     "full_scale": full_scale, "clock_stop": clock_stop, "enable": enable,
 }

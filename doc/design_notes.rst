@@ -27,22 +27,44 @@ Operating point lost in mismatch samples
 ----------------------------------------
 
 With mismatch, the operating point of the whole amplifier failed in most
-samples of the ``offset`` bench (gmin and source stepping both fail). The
-constant-gm core and the clock driver's phase latch each have more than one
-state, and with both clock pins low at time zero the latch has no preferred
-one. Three changes were made: the bench clock opens with ck1 high, the
-transient benches start from a 1 µs supply ramp with ``uic`` so that no
-operating point is needed, and ``rshunt=1e12`` was added to the simulator
-options for the small-signal benches.
+samples of the ``offset`` bench, and later in the ``loop`` bench at tt (gmin
+and source stepping both fail). The constant-gm core and the clock driver's
+phase latch each have more than one state, and with both clock pins low at time
+zero the latch has no preferred one. Three changes were made: the bench clock
+opens with ck1 high, the transient benches start from a 1 µs supply ramp with
+``uic`` so that no operating point is needed, and ``rshunt=1e10`` is in the
+simulator options for the small-signal benches. A shunt of 1e12 was not enough
+once the cascodes grew; 1e10 lowers the impedance of the output stage's gate
+nodes by under 2 %.
 
-Timestep too small at the inputs
---------------------------------
+Timestep too small at clock edges
+---------------------------------
 
-Transients stopped with "timestep too small" at node inp, at clock edges. The
-inputs had only the chopper switches' junctions on them. A 50 fF wire load on
-each input wire in the top level, and 1 pF for the bridge and its wiring in the
-bench, removed most of the failures; two of ten mismatch samples of the
-``offset`` bench still stop at a clock edge.
+Transients stopped with "timestep too small" at node inp, a few nanoseconds
+after a clock edge, in up to nine of ten mismatch samples. The inputs first
+had only the chopper switches' junctions on them, so a 50 fF wire load on each
+input wire in the top level and 1 pF for the bridge and its wiring in the bench
+were added, which was not enough alone. ``method=trap`` failed elsewhere, and a
+looser ``vntol`` or ``reltol`` moved the failure to another edge. The run went
+through with ``trtol=1``, which keeps the steps short through the RC delay
+nodes of the clock driver, as its block bench had already shown. The CPU time
+per simulated millisecond stayed about the same.
+
+Unchopped offset from the cascodes
+----------------------------------
+
+With the first sizes, the ``offset`` bench read 2.6 µV to 72 µV over the
+samples against the 30 µV limit, and the output plateaus of the two chopper
+phases were not symmetric about zero. A run that holds the clock in each phase
+in turn (``offset_phases``) gave the same unchopped part, 49 µV at 1σ, and
+with the output stage's mismatch switched off it fell to 5 µV. The PMOS and
+NMOS cascodes sit after CH3 and CH4, so their Vgs mismatch is not chopped, and
+it moves the folding and sink nodes. The recycling mirrors' outputs had only
+0.24 V across them and the sinks 0.2 V, close to the edge of saturation, so
+that voltage became a current offset through their output conductance. The
+cascodes are now 112/4 µm (PMOS) and 56/4 µm (NMOS), and the bias resistors
+leave 0.33 V on the mirrors and 0.36 V on the sinks; the unchopped part fell to
+2 µV at 1σ (``offset_phases``, 10 samples at tt).
 
 Bias block
 ----------
@@ -65,11 +87,111 @@ both now go into identical NANDs, which brought the error to 0.2 ns. q and qb
 crossed 0.2 V away from mid-supply until the first inverter of the q path was
 made as small as the others.
 
-Residual offset
----------------
 
-The ``offset`` bench reads 2.6 µV to 72 µV over the samples that finish, against
-the 30 µV limit. The output plateaus of the two phases are not symmetric about
-zero, so the residue is an offset that the choppers do not modulate, not an
-unequal settling of the ripple. Its source is not found yet, and the row is on
-the pending list.
+Start-up fault hidden by the node shunts
+----------------------------------------
+
+The planted fault that deletes the bias start-up device was not caught by
+``startup_current``: the core still started, 200 µs to 700 µs after the ramp.
+The 1e10 node shunts of the simulator options draw about 300 pA from the
+core's PMOS gate line, which is enough to pull it out of its zero-current
+state. The startup bench does not need an operating point, so it sets the
+shunts to 1e15, below the devices' own leakage. With the fault the supply
+current then stays at 1.8 µA at tt; without it the bench reads 87 µA at tt,
+66 µA at ss_cold and 122 µA at ff_hot, settling within 5.2 µs of the 1 µs
+ramp.
+
+CPU time per bench
+------------------
+
+Times per run at tt from the first whole sign-off run (schematic, one ngspice
+thread a run, eight runs at a time on eight cores), with the total of all runs
+of the bench at every corner and sample. The whole spec check took 32 minutes
+of wall time, about 250 CPU minutes. Chopping transients cost about 4.5 CPU
+minutes per simulated millisecond, somewhat above the 3.3 that the plan
+assumed, and the psrr bench alone takes 40 % of the total. On a two-core
+machine the run would take about two hours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - analysis
+     - runs
+     - s per run at tt
+     - CPU min, all runs
+   * - noise
+     - .ac and .noise at 20 kHz
+     - 3
+     - 3
+     - 0.2
+   * - offset
+     - 0.6 ms transient
+     - 10
+     - 172
+     - 28
+   * - gain
+     - 0.5 ms transient
+     - 24
+     - 136
+     - 55
+   * - psrr
+     - 2.2 ms transient
+     - 10
+     - 601
+     - 99
+   * - loop
+     - two .ac sweeps
+     - 3
+     - 2
+     - 0.3
+   * - cmfb
+     - four .ac sweeps
+     - 3
+     - 4
+     - 0.6
+   * - current
+     - 0.2 ms transient
+     - 1
+     - 56
+     - 0.9
+   * - psrr_hf
+     - two .ac points
+     - 3
+     - 2
+     - 0.1
+   * - step
+     - 0.35 ms transient
+     - 3
+     - 102
+     - 5
+   * - startup
+     - 1.3 ms transient, static clock
+     - 6
+     - 65
+     - 6
+   * - full_scale
+     - two 0.3 ms transients, ss_cold
+     - 10
+     - 175 (ss_cold)
+     - 29
+   * - clock_stop
+     - 1.5 ms transient
+     - 3
+     - 245
+     - 12
+   * - enable
+     - 0.5 ms transient
+     - 3
+     - 126
+     - 6
+   * - clock_driver
+     - 0.76 ms transient, driver alone
+     - 3
+     - 71
+     - 3.5
+   * - gain_network
+     - 64 operating points
+     - 3
+     - 1
+     - 0

@@ -63,8 +63,8 @@ Plan review
      - serious
      - Gm1 and Gm2 share the recycling mirrors, so K cancels; tails of 833 µm²
        from one reference; 400 µm² input halves.
-     - Gain row with 8 samples at three corners. The input-stage block bench
-       printing Gm1/Gm2 over 10 seeds is not yet built.
+     - Gain row with 8 samples at three corners, and the ``gm_ratio`` block
+       bench (project row ``gm_ratio``, 10 samples at tt). Built.
    * - R7
      - The bench CPU table did not add up.
      - moderate

@@ -192,3 +192,22 @@ def test_startup_time_and_current(run_dir, monkeypatch):
 def test_main_fails_on_missing_record(run_dir, capsys):
     assert post.main(["post", "loop"]) == 1
     assert "no such record" in capsys.readouterr().err
+
+
+def test_offset_phases_split(run_dir):
+    # 30 mV in phase 1 and -10 mV in phase 2 at gain 100: raw 200 uV, unchopped 100 uV
+    time = np.linspace(0, 200e-6, 2001)
+    out = np.where(time < 140e-6, 30e-3, -10e-3)
+    write_record(run_dir / "offset_phases.txt", "time", time,
+                 {"v(outp)": 1.65 + out / 2, "v(outn)": 1.65 - out / 2})
+    figures = post.offset_phases()
+    assert figures["raw_uv"] == pytest.approx(200.0, rel=1e-6)
+    assert figures["unchopped_uv"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_gm_ratio(run_dir):
+    write_record(run_dir / "gm_ratio.txt", "frequency", [1e3],
+                 {"first": np.array([-101e-6 + 0j]), "gm2": np.array([100e-6 + 0j])})
+    figures = post.gm_ratio()
+    assert figures["ratio_error_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["gm1_us"] == pytest.approx(101.0, rel=1e-9)
