@@ -23,38 +23,17 @@ def test_missing_record_fails(tmp_path):
         read_table(tmp_path / "absent.txt", ["v(outp)"])
 
 
-def test_garbled_number_fails(tmp_path):
-    path = tmp_path / "garbled.txt"
-    path.write_text(" time v(outp)\n 0.0 1.0\n 1e-6 1.2x\n")
-    with pytest.raises(MeasurementError, match="not a number"):
-        read_table(path, ["v(outp)"])
-
-
-def test_short_line_fails(tmp_path):
-    path = tmp_path / "short.txt"
-    path.write_text(" time v(outp) v(outn)\n 0.0 1.0 2.0\n 1e-6 1.2\n")
-    with pytest.raises(MeasurementError, match="fields"):
-        read_table(path, ["v(outp)"])
-
-
-def test_missing_vector_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    (" time v(outp)\n 0.0 1.0\n 1e-6 1.2x\n", "not a number"),
+    (" time v(outp) v(outn)\n 0.0 1.0 2.0\n 1e-6 1.2\n", "fields"),
+    (" time v(outp)\n 0.0 1.0\n 1e-6 nan\n", "NaN"),
+    (" time v(outp)\n", "no data line"),
+    (" time v(outn)\n 0.0 1.0\n 1e-6 1.1\n", "v\\(outp\\) not found"),
+], ids=["garbled number", "short line", "NaN", "empty", "missing vector"])
+def test_garbled_record_fails(tmp_path, text, message):
     path = tmp_path / "record.txt"
-    write_record(path, "time", [0, 1e-6], {"v(outp)": [1.0, 1.1]})
-    with pytest.raises(MeasurementError, match="v\\(outn\\) not found"):
-        read_table(path, ["v(outp)", "v(outn)"])
-
-
-def test_nan_fails(tmp_path):
-    path = tmp_path / "record.txt"
-    path.write_text(" time v(outp)\n 0.0 1.0\n 1e-6 nan\n")
-    with pytest.raises(MeasurementError, match="NaN"):
-        read_table(path, ["v(outp)"])
-
-
-def test_empty_record_fails(tmp_path):
-    path = tmp_path / "record.txt"
-    path.write_text(" time v(outp)\n")
-    with pytest.raises(MeasurementError, match="no data line"):
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
         read_table(path, ["v(outp)"])
 
 
