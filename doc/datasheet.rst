@@ -11,8 +11,8 @@ tail match. Choppers at both inputs (CH1, CH2), at the folding nodes (CH3) and
 at the sinks (CH4) move the offset and flicker noise of everything ahead of the
 cascodes to 20 kHz, and averaging over whole chopper periods removes them.
 
-All figures here are from the schematic, from the sign-off run of 2026-12-22
-that the README's table comes from, unless another run is named.
+All figures here are from the schematic, from the sign-off run that CI made on
+2026-12-22, which the README's table also comes from, unless another run is named.
 
 Pins
 ----
@@ -93,7 +93,7 @@ Characteristics
      - cmfb
    * - supply current, enabled
      - 88.3 µA
-     - 67 to 123 µA
+     - 66 to 122 µA
      - current, startup
    * - supply current, en low
      - 0.21 µA
@@ -101,7 +101,7 @@ Characteristics
      - enable
    * - start-up after a 1 µs supply ramp
      - 4.0 µs
-     - 4.8 to 5.1 µs
+     - 4.9 to 5.2 µs
      - startup
 
 The step response and the loop gain at tt are drawn below (``make plots``,

@@ -22,7 +22,7 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
 ## Results
 
 All figures below come from the schematic (no layout is drawn yet), from the
-whole sign-off run `signoff run signoff/akarel.toml` of 2026-12-22 at tt
+whole sign-off run that `.ci/run` made in a fresh clone on 2026-12-22, at tt
 (3.3 V, 27 °C), ss_cold (ss, 3.0 V, -20 °C, wcs passives) and ff_hot (ff,
 3.6 V, 105 °C, bcs passives). Each cell names the bench that made it; "worst"
 is the worst over the corners and mismatch samples that the row runs.
@@ -40,8 +40,8 @@ is the worst over the corners and mismatch samples that the row runs.
 | 5 mV step at gain 100, tt | 475 to 525 mV | 500.0 | tt only | step | met |
 | 5 mV step at gain 100, every corner | 475 to 525 mV | 500.0 | 498.4 (ff_hot) | step | met |
 | common-mode loop margin, codes 0000 and 1111 | ≥ 45° | 62.8 | 55.1 (ff_hot) | cmfb | met |
-| start-up time after the supply ramp | ≤ 100 µs | 4.0 | 5.1 (ff_hot, 1 µs ramp) | startup | met |
-| supply current after start-up | ≥ 30 µA | 88.1 | 67.0 (ss_cold) | startup | met |
+| start-up time after the supply ramp | ≤ 100 µs | 4.0 | 5.2 (ff_hot, 1 µs ramp) | startup | met |
+| supply current after start-up | ≥ 30 µA | 87.2 | 66.2 (ss_cold) | startup | met |
 
 Rows of the project, each guarding a finding of the design review
 (`doc/design_review.rst`):
@@ -53,15 +53,15 @@ Rows of the project, each guarding a finding of the design review
 | 5 mV step 150 µs after the clock restarts | 475 to 525 mV | 491.7 | 489.6 (ss_cold) | clock_stop | met |
 | supply current with en low | ≤ 1 µA | 0.21 | 0.24 (ff_hot) | enable | met |
 | gain change after en rises again | ±1 % | 0.000 | 0.000 | enable | met |
-| output common mode after start-up | ±50 mV | 12.4 | 17.0 (ff_hot) | startup | met |
+| output common mode after start-up | ±50 mV | 9.9 | 14.5 (ff_hot) | startup | met |
 | gain over all 16 codes, network alone | ±0.1 % | 0.024 | -0.038 (ss_cold) | gain_network | met |
 | p1/p2 dead time, both directions | 50 to 150 ns | 88.4 | 76.1 (ff_hot) | clock_driver | met |
 | q duty error with 1 µs clock gaps | ±10 ns | -0.2 | -0.4 (ss_cold) | clock_driver | met |
 | unchopped offset, static phases, 10 samples | ±10 µV | -2.6 to 3.7 | tt only | offset_phases | met |
 | Gm1/Gm2 of the input stage, 10 samples | ±1 % | -0.46 to 0.28 | tt only | gm_ratio | met |
 
-The last two rows were added after that run and were measured with
-`signoff sim` at tt. The planted fault that removes the bias start-up
+The whole run took 34 minutes of wall time on eight cores (257 CPU minutes).
+The planted fault that removes the bias start-up
 (`tests/faults/no_startup.patch`) is run by every sign-off against
 `startup_current`. Items not yet built (the model, the input-stage layout and
 the two faults that depend on them) are listed in `signoff/pending`.
