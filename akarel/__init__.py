@@ -1,1 +1,1 @@
-"""Akarel measurement code and behavioural model."""
+"""Akarel measurement code and datasheet plots."""

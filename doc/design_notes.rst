@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each design failure met while building the first transistor-level amplifier,
-with its cause and fix. Figures come from the schematic at tt unless a corner is
-named, each from the bench named beside it.
+with its cause and fix. Figures come from the schematic, from ``signoff sim``
+runs of the bench named beside them at tt while designing, unless a corner or
+the whole sign-off run is named.
 
 Common-mode loop margin of 38°
 ------------------------------
@@ -74,7 +75,7 @@ a 1 ms ramp, because the leakage of the K = 4 device grew into a full start. An
 off NMOS that leaks more than that device now holds the zero state. The core
 current is close to PTAT, and the bcs resistors add about 10 %, so the source
 resistor was lengthened until tt sits 7 % low (1.85 µA for 2 µA) and both
-extreme corners stay within ±30 %.
+extreme corners stay within ±30 % (``bias_startup`` block bench).
 
 Clock driver
 ------------
@@ -85,7 +86,7 @@ simulator stepped past the slow RC delay nodes; the block bench uses
 duty error), because ck1 and ck2 went into gates with different thresholds;
 both now go into identical NANDs, which brought the error to 0.2 ns. q and qb
 crossed 0.2 V away from mid-supply until the first inverter of the q path was
-made as small as the others.
+made as small as the others (``clock_driver`` block bench).
 
 
 Start-up fault hidden by the node shunts
