@@ -1,6 +1,7 @@
 * Akarel differential loop gain at gain 20, choppers held in phase 1
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/probed_top.inc
+.include $ROOT/bench/shunts.inc
 .param g0=0 g1=0 g2=0 g3=0
 vsup sup 0 {vdd}
 ven ens 0 {vdd}

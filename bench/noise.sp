@@ -1,6 +1,7 @@
 * Akarel input-referred noise at 20 kHz, gain 100, choppers held in phase 1
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
+.include $ROOT/bench/shunts.inc
 .param g0=0 g1=1 g2=0 g3=0
 vsup sup 0 {vdd}
 ven ens 0 {vdd}

@@ -20,3 +20,11 @@ vprp outp netp dc 0 ac 0
 iprp 0 outp dc 0 ac 0
 vprn outn netn dc 0 ac 0
 iprn 0 outn dc 0 ac 0
+
+* operating point from the enabled phase 1 state
+* With no guess for the bias core and the phase latches, gmin and source
+* stepping fail at ff_hot and ngspice falls back to a transient operating
+* point, which can leave either in a wrong state.
+.nodeset v(xbias.ngate)=0.55 v(xbias.pgate)={vdd-0.9} v(xbias.det)={vdd} v(xbias.nsu)={vdd}
+.nodeset v(xclk.req1)={vdd} v(xclk.req2)=0 v(xclk.ph1)={vdd} v(xclk.ph2)=0
+.nodeset v(xclk.on1)={vdd} v(xclk.on2)=0 v(xclk.rst)=0 v(xclk.set)={vdd} v(xclk.qn)={vdd} v(xclk.qbn)=0

@@ -1,6 +1,7 @@
 * Akarel supply rejection at 10 MHz, choppers held in phase 1
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
+.include $ROOT/bench/shunts.inc
 .param g0=0 g1=1 g2=0 g3=0
 vsup sup 0 dc {vdd} ac 0
 ven ens 0 {vdd}

@@ -3,10 +3,6 @@
 .include $ROOT/bench/fixture.inc
 .param g0=0 g1=1 g2=0 g3=0
 .param ramp=1u
-* The node shunts that the small-signal benches need would feed the bias
-* core out of its zero-current state and hide a missing start-up, so they
-* are made negligible here.
-.option rshunt=1e15
 vsup sup 0 pwl(0 0 {ramp} {vdd})
 * en and ck1 follow the supply, as pins tied high on the die would
 een ens 0 sup 0 1
