@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 
-.PHONY: all setup test signoff plots clean
+.PHONY: all setup test signoff plots layout clean
 
 all: test signoff
 
@@ -27,3 +27,8 @@ plots: setup
 
 clean:
 	rm -rf build
+
+layout: build/layout/akarel_input_stage.gds
+
+build/layout/akarel_input_stage.gds: layout/akarel_input_stage.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_input_stage.py

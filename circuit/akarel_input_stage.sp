@@ -58,13 +58,5 @@ xch3t xr qb foldn vdd sg13_hv_pmos w=6u l=0.45u
 xch3u xl q foldn vdd sg13_hv_pmos w=6u l=0.45u
 xch3v xr q foldp vdd sg13_hv_pmos w=6u l=0.45u
 
-* wire loads
-xw1 g1p vss cparasitic c=30f
-xw2 g1n vss cparasitic c=30f
-xw3 g2p vss cparasitic c=30f
-xw4 g2n vss cparasitic c=30f
-xw5 xl vss cparasitic c=20f
-xw6 xr vss cparasitic c=20f
-xw7 dl vss cparasitic c=20f
-xw8 dr vss cparasitic c=20f
+
 .ends
