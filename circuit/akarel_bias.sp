@@ -15,12 +15,6 @@ xmp3 pgate pgate vdd vdd sg13_hv_pmos w=4u l=8u ng=1
 * The core current is close to PTAT, so xr1 sets tt 7% low (1.85 uA on a 2 uA
 * output). That centres ss_cold (-28%) and ff_hot (+28%) in the +-30% window.
 
-* zero-state keeper
-* The core's loop gain is K at leakage level, and at 105 C the leakage of xmn3
-* alone starts it within a 1 ms ramp. This off device leaks more than xmn3 at
-* any corner, so without the start-up the core stays at zero current.
-xmn4 ngate vss vss vss sg13_hv_nmos w=200u l=0.45u ng=20
-
 * bias line filters
 xc1 pgate vdd cap_cmim w=20e-6 l=20e-6
 xc2 ngate vss cap_cmim w=20e-6 l=20e-6
