@@ -196,3 +196,62 @@ machine the run would take about two hours.
      - 3
      - 1
      - 0
+
+Start-up fault without the zero-state keeper
+--------------------------------------------
+
+The bias core carried an off NMOS on ngate (xmn4, 200/0.45 µm), the keeper
+described under "Bias block". It served only to make the planted start-up
+fault fail at ff_hot, where the leakage of xmn3 otherwise starts the core by
+itself. It also drew leakage from ngate in normal operation (the bias block's
+supply current was 0.4 % lower at ff_hot in ``bias_startup``), and a circuit is
+not made weaker so that a fault gets caught, so it was removed and
+``tests/faults/no_startup.patch`` was re-based onto the shorter netlist.
+
+The fault is still caught, because ``startup_current`` fails as soon as one
+corner fails. With the patch applied the core stays at zero current at tt and
+ss_cold, while at ff_hot it starts from leakage on both ramps, 464 µs after the
+1 µs ramp. The figures below come from ``signoff sim signoff/akarel.toml startup
+--corner C -j 2`` on the schematic, with the input stage from its extracted
+layout (capacitance only), in a clean copy and in a copy with the patch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - startup_current, 1 µs / 1 ms ramp
+     - tt
+     - ss_cold
+     - ff_hot
+   * - without the start-up device
+     - 1.76 / 1.56 µA
+     - 1.09 / 1.10 µA
+     - 122.1 / 122.1 µA
+   * - complete design
+     - 87.2 / 87.2 µA
+     - 66.2 / 66.2 µA
+     - 122.1 / 122.1 µA
+
+The complete design settles within 4.0 µs (tt), 4.8 µs (ss_cold) and 5.1 µs
+(ff_hot) of the 1 µs ramp (``startup_time``).
+
+Bias restart read as 200 µs
+---------------------------
+
+An earlier ``bias_startup`` run read a restart time of 200 µs, which is exactly
+its window after en rises. The deck took the supply current against its own
+mean over the last 10 µs of the run, so the figure told how close the current
+ended to itself, not whether the core had come back. The 200 µs was reproduced
+only with the start-up fault planted and node shunts of 1e10 in the deck, at
+ff_hot on both ramps, because the shunt current was still lifting the dead
+core when the run ended. The same deck read 0.011 µs at tt for a core that never
+restarted, and 4.1 µs to 5.7 µs for the complete design at every corner, with
+or without the keeper and the shunts.
+
+The deck now takes each output current against its settled value before en
+falls, and an output below half its design current counts as not started for
+the whole window. ``start_us`` is the later of the start after the supply ramp
+and the restart after en rises, and each ramp is a run of its own. From
+``signoff sim signoff/akarel.toml bias_startup --corner C -j 2`` on the
+schematic it reads 5.0 µs at tt, 5.7 µs at ss_cold and 4.2 µs at ff_hot, and
+200 µs at all three corners with the start-up fault planted, where the core
+does not come back after en rises even at ff_hot.
