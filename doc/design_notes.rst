@@ -255,3 +255,382 @@ and the restart after en rises, and each ramp is a run of its own. From
 schematic it reads 5.0 µs at tt, 5.7 µs at ss_cold and 4.2 µs at ff_hot, and
 200 µs at all three corners with the start-up fault planted, where the core
 does not come back after en rises even at ff_hot.
+
+Crossings of supply, temperature and passives
+---------------------------------------------
+
+CI runs every row at tt, ss_cold and ff_hot. Each block's shortest bench was
+also run once, outside CI, at the crossings that the specification's supply
+(3.0 to 3.6 V) and temperature (-20 to 105 °C) ranges allow. Every figure
+below is a simulation with the extracted input stage (capacitance only) and
+the schematics of the other blocks. Each run was
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings.toml BENCH --corner CORNER -j 2
+
+with ``--samples 0`` for ``gm_ratio`` (nominal) and both supply ramps, 1 µs
+and 1 ms, for ``startup`` (``--at ramp=1u,1m``). The rows that judged the
+first pass were copied unchanged from the specification's and the project's
+own. Those met at every crossing have since been taken out of the
+configuration, so these commands now print their figures without judging
+them. ss_cold itself is a CI corner and was left out. CI never runs
+``bias_startup``, which has no row, nor ``gm_ratio`` at ss_cold, so these two
+were run there with the same command on ``signoff/akarel.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply (V)
+     - temperature (°C)
+     - passives
+   * - ff_hot_low
+     - ff
+     - 3.0
+     - 105
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - 3.0
+     - -20
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 3.6
+     - 105
+     - wcs
+   * - ss_hot
+     - ss
+     - 3.0
+     - 105
+     - wcs
+   * - ff_cold
+     - ff
+     - 3.6
+     - -20
+     - bcs
+   * - tt_bcs
+     - tt
+     - 3.3
+     - 27
+     - bcs
+   * - tt_wcs
+     - tt
+     - 3.3
+     - 27
+     - wcs
+
+The first pass ran on the gain network as it stood before the change
+described below. Its results are in the table, with the row's bound and the
+CPU seconds of one run (signoff and ngspice together, including the input
+stage's extraction). Figures outside their bound are marked "missed".
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - row (unit)
+     - bound
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ss_hot
+     - ff_cold
+     - tt_bcs
+     - tt_wcs
+     - CPU s
+   * - bias_startup
+     - no row, tail current (µA)
+     - none
+     - 2.51
+     - 1.82
+     - 2.03
+     - 2.01
+     - 1.85
+     - 2.10
+     - 1.66
+     - 3
+   * - clock_driver
+     - clock_dead_time (ns)
+     - 50 to 150
+     - 78.3
+     - 73.1
+     - 107.9
+     - 113.4
+     - 68.8
+     - 73.7
+     - 104.4
+     - 60 to 76
+   * - clock_driver
+     - clock_dead_time_back (ns)
+     - 50 to 150
+     - 78.3
+     - 73.2
+     - 108.0
+     - 113.5
+     - 68.8
+     - 73.8
+     - 104.5
+     -
+   * - clock_driver
+     - clock_duty (ns)
+     - ±10
+     - -0.4
+     - -0.4
+     - -0.2
+     - -0.4
+     - -0.2
+     - -0.2
+     - -0.2
+     -
+   * - gain_network
+     - gain_network_codes (%)
+     - ±0.1
+     - -0.143 missed
+     - -0.146 missed
+     - 0.039
+     - -0.217 missed
+     - 0.093
+     - -0.041
+     - 0.026
+     - 1 to 2
+   * - gm_ratio
+     - gm_ratio (%)
+     - ±1
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 2 to 3
+   * - loop
+     - phase_margin (°)
+     - ≥ 55
+     - 67.7
+     - 72.0
+     - 72.1
+     - 75.1
+     - 71.0
+     - 71.3
+     - 75.1
+     - 4 to 7
+   * - cmfb
+     - cmfb_phase_margin (°)
+     - ≥ 45
+     - 54.8
+     - 60.5
+     - 60.4
+     - 64.6
+     - 60.1
+     - 60.4
+     - 64.8
+     - 7 to 12
+   * - noise
+     - noise (nV/rtHz)
+     - ≤ 60
+     - 37.0
+     - 30.5
+     - 38.5
+     - no value
+     - 29.0
+     - 32.6
+     - 34.5
+     - 5 to 15, 93 at ss_hot
+   * - psrr_hf
+     - psrr_10mhz, stretch (dB)
+     - ≥ 40
+     - 38.1 missed
+     - 40.7
+     - 36.9 missed
+     - no value
+     - 41.7
+     - 41.0
+     - 39.1 missed
+     - 5 to 16, 96 at ss_hot
+   * - step
+     - function (mV)
+     - 475 to 525
+     - 497.6
+     - 499.3
+     - 499.2
+     - 498.8
+     - 500.5
+     - 499.8
+     - 500.1
+     - 114 to 142
+   * - startup
+     - startup_time, 1 µs and 1 ms ramps (µs)
+     - ≤ 100
+     - 5.5, 0
+     - 3.8, 0
+     - 6.1, 0
+     - 4.2, 0
+     - 3.6, 0
+     - 3.5, 0
+     - 4.6, 0
+     - 147 to 192 for both ramps
+   * - startup
+     - startup_current, both ramps (µA)
+     - ≥ 30
+     - 117.6
+     - 83.6
+     - 97.2
+     - 93.8
+     - 88.1
+     - 98.3
+     - 78.3
+     -
+   * - startup
+     - startup_common_mode, both ramps (mV)
+     - ±50
+     - 13.9
+     - 9.1
+     - 12.7
+     - 12.6
+     - 9.0
+     - 10.9
+     - 9.2
+     -
+
+The 70 runs took 49 CPU minutes. At ss_cold the bias core gives 1.44 µA
+of tail current, 28 % under its 2 µA target and inside the ±30 % window, and
+``gm_ratio`` reads 0.000 %.
+
+The main loop keeps its margin at the passive crossings that the design
+review asks for (Design review, R4): 71.0° at ff_cold (3.6 V, bcs), 71.3° at
+tt_bcs and 75.1° at tt_wcs. The lowest margin of all crossings is 67.7° at
+ff_hot_low, where bcs capacitors meet the fastest transistors at low supply.
+
+Gain network error at the crossings
+-----------------------------------
+
+``gain_network_codes`` missed at three crossings, by the most at ss_hot
+(-0.217 % at code 0110). The error grew with the share of the switched branches
+in Rc and was near zero at code 0000, which has no gate. Each centre gate was
+0.34 % of its branch at tt, and its branch resistors were shortened by that
+much. The gate's on-resistance does not track the rppd units. Over the
+corners it spans 0.63 to 1.85 times its tt value (g1: 10.8 Ω at ff_cold,
+17.2 Ω at tt, 31.9 Ω at ss_hot), and the rppd sheet moves by ±10 % with the
+passive corner. Slow or hot transistors at 3.0 V with bcs resistors therefore
+read low, and fast cold transistors with wcs resistors read high (+0.093 % at
+ff_cold). Wider gates cut the error only in proportion to their width, and
+about five times the width would have been needed, with its capacitance on
+the common-mode loop's sense path.
+
+Rf and the base branch now carry always-on transmission gates of the same
+share of their resistance (4.7/2.8 µm at the fbp and fbn ends of Rf, 95/57 µm
+in each base half on the fbp and fbn side), and every switched unit is back
+to full length. The g0, g2 and g3 gates were resized to the g1 gate's exact
+share (75/45, 450/270 and 25/15 µm). The on-resistance then appears in Rf and
+Rc alike and cancels in the ratio. The same command on the changed network
+gives the figures below, with the CI corners run on ``signoff/akarel.toml``.
+A scratch copy of the crossings configuration with two more corners gave
+-0.336 % before the change and +0.028 % after it at ss hot with bcs passives,
+and +0.135 % and +0.004 % at ff cold with wcs passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ss_hot
+     - ff_cold
+     - tt_bcs
+     - tt_wcs
+   * - gain_network_codes (%)
+     - 0.010
+     - -0.015
+     - 0.020
+     - 0.023
+     - -0.014
+     - 0.016
+     - 0.020
+     - 0.009
+     - 0.014
+     - 0.008
+   * - phase_margin (°)
+     - 72.7
+     - 75.0
+     - 66.5
+     - 66.9
+     - 71.2
+     - 71.4
+     - 74.5
+     - 70.1
+     - 70.5
+     - 74.4
+   * - cmfb_phase_margin (°)
+     - 60.9
+     - 63.0
+     - 53.1
+     - 53.1
+     - 58.6
+     - 58.6
+     - 62.8
+     - 58.1
+     - 58.5
+     - 62.9
+   * - noise (nV/rtHz)
+     - 33.6
+     - 32.4
+     - 36.3
+     - 36.9
+     - 30.6
+     - 38.5
+     - not run
+     - 29.0
+     - 32.6
+     - 34.5
+   * - psrr_10mhz, stretch (dB)
+     - 40.2
+     - 38.9
+     - 39.0
+     - 38.7
+     - 40.9
+     - 37.3
+     - not run
+     - 41.9
+     - 41.1
+     - 39.2
+
+The added gates cost about 2° of common-mode margin and under 1° of loop
+margin. The step bench reads 500.0 mV at tt and 499.9 mV at ss_hot.
+``gain_network_codes`` stays in ``signoff/crossings.toml`` at ff_hot_low,
+ss_cold_bcs and ss_hot, where it missed, for about 5 CPU seconds in CI.
+
+Open cases at the crossings
+---------------------------
+
+At ss_hot the noise and psrr_hf benches give no value. Their operating point
+fails in gmin and source stepping and then in the transient fallback, because
+these decks, unlike the probed loop benches, set no nodesets for the bias core
+and the clock driver's latches. With the loop benches' nodesets added to a
+copy of the first pass's run deck, noise reads 40.6 nV/rtHz and psrr_hf
+37.2 dB there. The noise row stays in ``signoff/crossings.toml`` at ss_hot,
+where its failed operating point takes about 95 CPU seconds.
+
+The stretch row at 10 MHz misses at ff_hot_low, ff_hot_wcs and tt_wcs, and
+at the CI corners ss_cold and ff_hot, down to 37.3 dB at ff_hot_wcs. The same
+command with ``--schematic`` gives 74.3 dB at tt (on ``signoff/akarel.toml``)
+and 72.7 dB at ff_hot_low, so the loss comes from the drawn input stage. Its
+wiring capacitance is not symmetric. dl couples 25.8 fF to g2n where dr
+couples 4.4 fF to g2p, and dr couples 25.9 fF to xl where dl couples 5.8 fF
+to xr. Averaging every mirrored pair of wiring capacitors in
+the extracted netlist restored 69.7 dB at tt_bcs, against 41.0 dB as drawn.
+The row stays in ``signoff/crossings.toml`` at ff_hot_wcs.
+
+The ``gm_ratio`` bench holds both folding nodes at 2.96 V whatever the supply.
+In the amplifier they sit 0.41 V under vdd (2.59 V in the operating point of
+the loop bench's run deck at ff_hot_low), so at 3.0 V the recycling mirrors'
+outputs keep only 40 mV and Gm1 falls from 145 µS at tt_bcs to 39 µS at
+ss_hot. The nominal ratio still reads zero, because the halves are identical
+without mismatch, but the 3.0 V figures do not describe the stage.

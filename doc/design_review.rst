@@ -50,8 +50,10 @@ Plan review
      - moderate
      - Cascode compensation with 4.5 pF a side split between the two cascode
        sources, output pole above 5·f_c.
-     - Bench ``loop`` at the three corners (``phase_margin`` row). The runs at
-       the passive crossings are not yet made.
+     - Bench ``loop`` at the three corners (``phase_margin`` row). Run once
+       outside CI at the passive crossings: 70.1° at ff_cold (3.6 V, bcs),
+       70.5° at tt_bcs, 74.4° at tt_wcs (Design notes, Crossings of supply,
+       temperature and passives). Built.
    * - R5
      - Enable reached only the bias.
      - moderate
