@@ -19,8 +19,12 @@ test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # signoff runs each bench's post step with the python3 that PATH finds first
-signoff: setup
-	PATH=$(BIN):$$PATH signoff run signoff/akarel.toml
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+signoff: setup layout
+	@status=0; for config in $(CONFIGS); do \
+		PATH=$(BIN):$$PATH signoff run $$config || status=1; \
+	done; exit $$status
 
 plots: setup
 	PATH=$(BIN):$$PATH $(VENV)/bin/python -m akarel.plots

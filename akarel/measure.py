@@ -174,6 +174,34 @@ def phase_margin(frequency, loop):
     return crossover, 180.0 + angle
 
 
+def step_overshoot(time, wave, start, settle=5e-6):
+    """Overshoot of a step at start, as a fraction of the step.
+
+    The level before is the mean over settle before start, the final level the mean
+    over the last settle of the record. A response that never passes its final
+    level reads zero.
+    """
+    before = window_mean(time, wave, start - settle, start)
+    final = window_mean(time, wave, time[-1] - settle, time[-1])
+    change = final - before
+    if change == 0:
+        raise MeasurementError("the step does not move the output")
+    after = time > start
+    peak = np.max((wave[after] - before) / change)
+    return max(peak - 1.0, 0.0), change
+
+
+def two_pole_margin(overshoot):
+    """Phase margin in degrees of the two-pole unity-feedback loop with this step overshoot."""
+    if overshoot <= 0:
+        damping = 1.0
+    else:
+        log = math.log(overshoot)
+        damping = -log / math.sqrt(math.pi ** 2 + log ** 2)
+    square = damping ** 2
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * square ** 2) - 2 * square)))
+
+
 # start-up
 
 def settling_time(time, wave, start, tolerance=0.05):

@@ -12,11 +12,13 @@ import numpy as np
 
 from akarel.measure import (
     CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, phase_margin,
-    read_table, settling_time, sine_amplitude, spice_number, tian_loop_gain, window_mean,
+    read_table, settling_time, sine_amplitude, spice_number, step_overshoot, tian_loop_gain,
+    two_pole_margin, window_mean,
 )
 
 DESIGN_GAIN = {"0000": 20.0, "0010": 100.0, "0100": 200.0, "1111": 320.0}
 STEP_INPUT = 5e-3
+HELD_STEP_AT = 25e-6
 
 
 def run_dir():
@@ -160,6 +162,34 @@ def cmfb():
     return figures
 
 
+def overshoot():
+    table = read_table(run_dir() / "overshoot.txt", ["v(outp)", "v(outn)", "v(inp)", "v(inn)"])
+    time = table["scale"]
+    fraction, change = step_overshoot(time, table["v(outp)"] - table["v(outn)"], HELD_STEP_AT)
+    return {"overshoot_pct": fraction * 100, "out_step_mv": change * 1e3, "pm_equiv_deg": two_pole_margin(fraction)}
+
+
+def cm_step():
+    """The response to the current step returns to zero as a damped ring, whose
+    first undershoot over its peak is the overshoot of the same loop closed."""
+    table = read_table(run_dir() / "cm_step.txt", ["v(outp)", "v(outn)", "v(inp)", "v(inn)"])
+    time = table["scale"]
+    common = (table["v(outp)"] + table["v(outn)"]) / 2
+    before = window_mean(time, common, HELD_STEP_AT - 5e-6, HELD_STEP_AT)
+    after = time > HELD_STEP_AT
+    peak = np.max(common[after]) - before
+    if peak <= 0:
+        raise MeasurementError("the current step does not lift the common mode")
+    undershoot = max(before - np.min(common[after]), 0.0) / peak
+    final = window_mean(time, common, time[-1] - 5e-6, time[-1]) - before
+    return {
+        "peak_mv": peak * 1e3,
+        "undershoot_pct": undershoot * 100,
+        "residual_mv": final * 1e3,
+        "pm_equiv_deg": two_pole_margin(undershoot),
+    }
+
+
 def startup():
     table = read_table(run_dir() / "startup.txt", ["i(vsense)", "v(outp)", "v(outn)", "v(sup)"])
     time = table["scale"]
@@ -222,6 +252,7 @@ BENCHES = {
     "step": step, "offset": offset, "offset_phases": offset_phases, "gm_ratio": gm_ratio, "gain": gain, "psrr": psrr, "current": current,
     "noise": noise, "psrr_hf": psrr_hf, "loop": loop, "cmfb": cmfb, "startup": startup,
     "full_scale": full_scale, "clock_stop": clock_stop, "enable": enable,
+    "overshoot": overshoot, "cm_step": cm_step,
 }
 
 

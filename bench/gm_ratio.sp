@@ -7,9 +7,9 @@ vp2 p2 0 0
 vp2b p2b 0 {vdd}
 vq q 0 {vdd}
 vqb qb 0 0
-* the output stage's cascode sources hold the folding nodes near 2.96 V
-vfp foldp 0 2.96
-vfn foldn 0 2.96
+* the output stage's cascode sources hold the folding nodes about 0.4 V under vdd
+vfp foldp 0 {vdd-0.4}
+vfn foldn 0 {vdd-0.4}
 vcm cm 0 {vdd/2}
 vdi di 0 dc 0 ac 0
 vdf df 0 dc 0 ac 0

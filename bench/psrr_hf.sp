@@ -2,6 +2,7 @@
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/shunts.inc
+.include $ROOT/bench/held_op.inc
 .param g0=0 g1=1 g2=0 g3=0
 vsup sup 0 dc {vdd} ac 0
 ven ens 0 {vdd}

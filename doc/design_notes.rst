@@ -72,7 +72,8 @@ Bias block
 
 Without its start-up device the constant-gm core started by itself at ff_hot on
 a 1 ms ramp, because the leakage of the K = 4 device grew into a full start. An
-off NMOS that leaks more than that device now holds the zero state. The core
+off NMOS that leaked more than that device held the zero state for a while; it
+was removed again (see "Start-up fault without the zero-state keeper"). The core
 current is close to PTAT, and the bcs resistors add about 10 %, so the source
 resistor was lengthened until tt sits 7 % low (1.85 µA for 2 µA) and both
 extreme corners stay within ±30 % (``bias_startup`` block bench).

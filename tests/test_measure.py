@@ -5,7 +5,7 @@ import pytest
 
 from akarel.measure import (
     MeasurementError, check_clock, chopped_mean, phase_margin, read_table,
-    settling_time, sine_amplitude, spice_number, window_mean,
+    settling_time, sine_amplitude, spice_number, step_overshoot, two_pole_margin, window_mean,
 )
 from conftest import chopper_clock, write_record
 
@@ -125,6 +125,30 @@ def test_loop_below_unity_fails():
     frequency = np.logspace(2, 9, 100)
     with pytest.raises(MeasurementError, match="unity"):
         phase_margin(frequency, two_pole(frequency, 0.5, 1e3, 1e6))
+
+
+def test_overshoot_gives_the_margin_of_its_loop():
+    damping, natural = 0.5, 2 * math.pi * 1e6
+    frequency = np.logspace(3, 9, 1201)
+    s = 2j * math.pi * frequency
+    _, margin = phase_margin(frequency, natural ** 2 / (s * (s + 2 * damping * natural)))
+
+    start = 10e-6
+    time = np.sort(np.concatenate([np.linspace(0, 20e-6, 4001), uneven_time(20e-6, 3000)]))
+    after = np.clip(time - start, 0, None)
+    ringing = np.sqrt(1 - damping ** 2)
+    response = 1 - np.exp(-damping * natural * after) / ringing * np.sin(ringing * natural * after + math.acos(damping))
+    wave = 0.2 + 0.05 * np.where(time < start, 0.0, response)
+
+    overshoot, change = step_overshoot(time, wave, start, settle=2e-6)
+    assert change == pytest.approx(0.05, rel=1e-3)
+    assert overshoot == pytest.approx(math.exp(-math.pi * damping / ringing), rel=1e-2)
+    assert two_pole_margin(overshoot) == pytest.approx(margin, abs=0.5)
+    assert 50 < margin < 53
+
+
+def test_no_overshoot_reads_critical_damping():
+    assert two_pole_margin(0.0) == pytest.approx(76.35, abs=0.05)
 
 
 # start-up
