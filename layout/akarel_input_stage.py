@@ -9,18 +9,24 @@ ARRAY_W, ARRAY_L = 25, 4
 ARRAY_PITCH = ARRAY_L + 0.38
 ARRAY_X, ARRAY_Y = 0, 19.0
 
+# Drain of each pair of fingers, left to right. Every device has two pairs in each half
+# of the row around one centroid, and the row ends on g1p at one side and g1n at the other.
+ARRAY_DRAINS = "dl xr dr dr xl xl xr xl dl dl dr xr xr dl xl dr".split()
+INPUT_GATE = {"s1": {"dl": "g1p", "xl": "g1p", "dr": "g1n", "xr": "g1n"},
+              "s2": {"dl": "g2n", "xl": "g2n", "dr": "g2p", "xr": "g2p"}}
+
 # tail row: 8.5u/14u units turned on their side, one poly band for all gates
 TAIL_W, TAIL_L = 8.5, 14
 TAIL_PITCH = TAIL_W + 0.25
 TAIL_Y = 1.6
 TAIL_ORDER = "BAABBAADBBAABBA"
 
-# recycling mirrors: 15u/7u fingers, in pairs that share a drain
+# recycling mirrors: 15u/7u fingers, in pairs that share a drain (drain, gate)
+# Each 1:3 mirror has its outputs centred on its own diode.
 MIRROR_W, MIRROR_L = 15, 7
 MIRROR_PITCH = MIRROR_L + 0.38
-MIRROR_Y = 51.5
 MIRROR_PAIRS = [("xr", "dl"), ("xl", "dr"), ("xr", "dl"), ("dl", "dl"),
-                ("dr", "dr"), ("xl", "dr"), ("xr", "dl"), ("xl", "dr")]
+                ("dr", "dr"), ("xl", "dr"), ("xl", "dr"), ("xr", "dl")]
 
 # choppers: two chains of two fingers for each switch quad
 SWITCH_L = 0.45
@@ -31,14 +37,23 @@ NQUAD_Y = 36.4
 CH3_X = 0.19
 
 CENTER = ARRAY_X + (32 * ARRAY_PITCH + 0.30) / 2
-STACK_Y = 50.4
 
-# routing tracks, centre lines
-TRACK_B = {"itail": 16.95, "s2": 17.6, "s1": 18.25}
-TRACK_T = {net: 45.15 + 0.65 * i for i, net in
-           enumerate(["g1p", "g1n", "g2p", "g2n", "dl", "xl", "dr", "xr"])}
-TRACK_LOCAL = {"inp": 35.05, "inn": 35.7, "p1": 43.55, "p2": 44.2}
-TRACK_CLOCK = {net: 70.15 + 0.65 * i for i, net in
+# routing tracks, centre lines, bottom to top
+# Every column that lands on a stack crosses all of it, and vss tracks split the stack
+# into groups, so each net has the same neighbours as its mirror image.
+TRACK_B = {"s1": 16.95, "itail": 17.6, "s2": 18.25}
+STACK = ["vss", "g1p", "g1n", "vss", "g2p", "g2n", "vss", "xl", "dl", "dr", "xr", "vss"]
+STACK_Y0 = 45.15
+TRACK_T = {net: STACK_Y0 + 0.65 * i for i, net in enumerate(STACK) if net != "vss"}
+SHIELDS = [STACK_Y0 + 0.65 * i for i, net in enumerate(STACK) if net == "vss"]
+STACK_LOW, STACK_HIGH = STACK_Y0 - 0.15, STACK_Y0 + 0.65 * (len(STACK) - 1) + 0.15
+TRACK_LOCAL = {"inp": 34.4, "inn": 35.05, "p1": 43.55, "p2": 44.2}
+LOCAL_SHIELDS = [33.75, 35.7]
+LOCAL_LOW = 33.6
+STACK_Y = STACK_HIGH + 0.55
+MIRROR_Y = STACK_Y + 1.1
+CLOCK_Y0 = MIRROR_Y + MIRROR_W + 3.65
+TRACK_CLOCK = {net: CLOCK_Y0 + 0.65 * i for i, net in
                enumerate(["q", "qb", "p1b", "p2b", "p1", "p2"])}
 
 layout = db.Layout()
@@ -116,11 +131,20 @@ def stub_x(x_center, blocked, low, high):
     raise ValueError("no free column")
 
 
+def stack_column(x, net, from_below, t=IDENTITY):
+    """A Metal1 column up from the devices below, or Metal3 down from those above."""
+    if from_below:
+        column("m1", x, STACK_LOW, STACK_HIGH, t)
+        via_stack(x, TRACK_T[net], "m1", "m2", t)
+    else:
+        column("m3", x, STACK_LOW, STACK_Y, t)
+        via_stack(x, TRACK_T[net], "m2", "m3", t)
+
+
 # input array
-period = ["g1p", "g2n", "g2n", "g1p", "g1n", "g2p", "g2p", "g1n"]
-gates = (period + period[::-1]) * 2
-nodes = (["s1", "dl", "s2", "xl", "s1", "dr", "s2", "xr"]
-         + ["s1", "xr", "s2", "dr", "s1", "xl", "s2", "dl"]) * 2 + ["s1"]
+nodes = ["s1" if k % 4 == 0 else "s2" if k % 4 == 2 else ARRAY_DRAINS[k // 2]
+         for k in range(33)]
+gates = [INPUT_GATE[nodes[k + k % 2]][nodes[k + 1 - k % 2]] for k in range(32)]
 array_top = ARRAY_Y + ARRAY_W
 node_x = [ARRAY_X + 0.15 + ARRAY_PITCH * k for k in range(33)]
 
@@ -130,30 +154,28 @@ for k, gate in enumerate(gates):
     centre = x + 0.34 + ARRAY_L / 2
     rect("poly", x + 0.34, array_top, x + 0.34 + ARRAY_L, array_top + 0.45)
     contacts(centre - 0.25, array_top + 0.22, centre + 0.25, array_top + 0.38)
-    column("m1", centre, array_top + 0.17, TRACK_T[gate] + 0.15)
-    via_stack(centre, TRACK_T[gate], "m1", "m2")
+    column("m1", centre, array_top + 0.17, STACK_LOW)
+    stack_column(centre, gate, True)
 
 for x, net in zip(node_x, nodes):
     if net in TRACK_B:
-        column("m1", x, TRACK_B[net] - 0.15, ARRAY_Y)
+        column("m1", x, TRACK_B["s1"] - 0.15, ARRAY_Y)
         via_stack(x, TRACK_B[net], "m1", "m2")
     else:
-        column("m1", x, array_top, TRACK_T[net] + 0.15)
-        via_stack(x, TRACK_T[net], "m1", "m2")
+        column("m1", x, array_top, STACK_LOW)
+        stack_column(x, net, True)
 
 # tail row
 tail_x = CENTER - (14 * TAIL_PITCH + TAIL_W) / 2
 tail_top = TAIL_Y + TAIL_L + 0.68
-sources = {net: [x for x, node in zip(node_x, nodes) if node == net] for net in ("s1", "s2")}
+sources = [x for x, node in zip(node_x, nodes) if node in ("s1", "s2")]
 for slot, kind in enumerate(TAIL_ORDER):
     x = tail_x + TAIL_PITCH * slot
     device("nmosHV", TAIL_W, TAIL_L, x, TAIL_Y, turned=True)
     net = {"A": "s1", "B": "s2", "D": "itail"}[kind]
-    blocked = {"s1": sources["s1"] + sources["s2"], "s2": sources["s2"], "itail": []}[net]
-    stub = stub_x(x + TAIL_W / 2, blocked, x + 0.3, x + TAIL_W - 0.3)
-    column("m1", stub, tail_top - 0.23, TRACK_B[net] + 0.15)
+    stub = stub_x(x + TAIL_W / 2, sources, x + 0.3, x + TAIL_W - 0.3)
+    column("m1", stub, tail_top - 0.23, TRACK_B["s2"] + 0.15)
     via_stack(stub, TRACK_B[net], "m1", "m2")
-tail_right = tail_x + 14 * TAIL_PITCH + TAIL_W
 
 # mirror row
 mirror_x = CENTER - (15 * MIRROR_PITCH + MIRROR_L + 0.68) / 2
@@ -166,8 +188,7 @@ for pair, (drain, gate) in enumerate(MIRROR_PAIRS):
     rect("poly", drain_x - 7.19, MIRROR_Y - 0.77, drain_x + 7.19, MIRROR_Y - 0.18)
     column("m1", drain_x, STACK_Y, MIRROR_Y)
     via_stack(drain_x, STACK_Y, "m1", "m3")
-    column("m3", drain_x, TRACK_T[drain] - 0.15, STACK_Y)
-    via_stack(drain_x, TRACK_T[drain], "m2", "m3")
+    stack_column(drain_x, drain, False)
     if drain == gate:
         contacts(drain_x - 0.08, MIRROR_Y - 0.56, drain_x + 0.08, MIRROR_Y - 0.40)
     else:
@@ -175,56 +196,60 @@ for pair, (drain, gate) in enumerate(MIRROR_PAIRS):
         contacts(gate_x - 0.25, MIRROR_Y - 0.56, gate_x + 0.25, MIRROR_Y - 0.40)
         column("m1", gate_x, STACK_Y, MIRROR_Y - 0.35)
         via_stack(gate_x, STACK_Y, "m1", "m3")
-        column("m3", gate_x, TRACK_T[gate] - 0.15, STACK_Y)
-        via_stack(gate_x, TRACK_T[gate], "m2", "m3")
+        stack_column(gate_x, gate, False)
 for finger in range(0, 17, 2):
     column("m1", mirror_x + 0.15 + finger * MIRROR_PITCH, mirror_top, mirror_top + 0.6)
 
 
-def chain(kind, w, x, y, nets, gate_nets, gates_up, t):
+def chain(kind, w, x, y, t):
     """Two switch fingers in one diffusion; poly flags carry each gate over an outer column."""
     device(kind, w, SWITCH_L, x, y, t)
     device(kind, w, SWITCH_L, x + SWITCH_PITCH, y, t)
     columns = [x + 0.15 + SWITCH_PITCH * i for i in range(3)]
-    head = y + w + 0.18 if gates_up else y - 0.18
-    sign = 1 if gates_up else -1
-    rect("poly", columns[0] - 0.15, head, columns[1] - 0.19, head + sign * 0.41, t)
-    rect("poly", columns[1] + 0.19, head, columns[2] + 0.15, head + sign * 0.41, t)
+    head = y + w + 0.18
+    rect("poly", columns[0] - 0.15, head, columns[1] - 0.19, head + 0.41, t)
+    rect("poly", columns[1] + 0.19, head, columns[2] + 0.15, head + 0.41, t)
     pads = []
     for column_x in (columns[0], columns[2]):
-        contacts(column_x - 0.08, head + sign * 0.18, column_x + 0.08, head + sign * 0.34, t)
-        pads.append((column_x, head + sign * 0.26))
+        contacts(column_x - 0.08, head + 0.18, column_x + 0.08, head + 0.34, t)
+        pads.append((column_x, head + 0.26))
     return columns, pads
 
 
 def chopper_side(t, names):
     """CH1 on the left, or CH2 when mirrored and renamed."""
     n = lambda net: names.get(net, net)
-    quad = [(QUAD_X, ["inp", "g1p", "inn"]), (QUAD_X + QUAD_GAP, ["inn", "g1n", "inp"])]
+    right = QUAD_X + QUAD_GAP + 2 * SWITCH_PITCH
+
+    # The second chain mirrors the first with p and n exchanged, so that inp and inn
+    # each have one outer and one inner column.
+    quad = [(QUAD_X, "g1p", ["p1", "p2"]), (QUAD_X + QUAD_GAP, "g1n", ["p2", "p1"])]
 
     # NMOS quad
-    for x, nets in quad:
-        columns, pads = chain("nmosHV", 6, x, NQUAD_Y, nets, ["p1", "p2"], True, t)
-        top_y = NQUAD_Y + 6
-        column("m1", columns[1], top_y, TRACK_T[n(nets[1])] + 0.15, t)
-        via_stack(columns[1], TRACK_T[n(nets[1])], "m1", "m2", t)
-        for (pad_x, pad_y), clock in zip(pads, ["p1", "p2"]):
+    for x, middle, clocks in quad:
+        columns, pads = chain("nmosHV", 6, x, NQUAD_Y, t)
+        column("m1", columns[1], NQUAD_Y + 6, STACK_LOW, t)
+        stack_column(columns[1], n(middle), True, t)
+        for (pad_x, pad_y), clock in zip(pads, clocks):
             column("m1", pad_x, pad_y - 0.1, TRACK_LOCAL[clock] + 0.15, t)
             via_stack(pad_x, TRACK_LOCAL[clock], "m1", "m2", t)
-        for column_x, net in ((columns[0], nets[0]), (columns[2], nets[2])):
-            column("m1", column_x, TRACK_LOCAL[net] - 0.15, NQUAD_Y, t)
+        for column_x, net in ((columns[0], "inp"), (columns[2], "inn")):
+            column("m1", column_x, LOCAL_LOW, NQUAD_Y, t)
             via_stack(column_x, TRACK_LOCAL[net], "m1", "m2", t)
 
     # PMOS quad
-    for x, nets in quad:
-        columns, pads = chain("pmosHV", 12, x, MIRROR_Y, nets, ["p1b", "p2b"], True, t)
+    for x, middle, clocks in quad:
+        nets = ["inp", middle, "inn"]
+        columns, pads = chain("pmosHV", 12, x, MIRROR_Y, t)
         for column_x, net in zip(columns, nets):
             column("m1", column_x, STACK_Y, MIRROR_Y, t)
             via_stack(column_x, STACK_Y, "m1", "m3", t)
-            track = TRACK_T[n(net)] if net == nets[1] else TRACK_LOCAL[net]
-            column("m3", column_x, track - 0.15, STACK_Y, t)
-            via_stack(column_x, track, "m2", "m3", t)
-        for (pad_x, pad_y), clock in zip(pads, ["p1b", "p2b"]):
+            if net == middle:
+                stack_column(column_x, n(net), False, t)
+            else:
+                column("m3", column_x, LOCAL_LOW, STACK_Y, t)
+                via_stack(column_x, TRACK_LOCAL[net], "m2", "m3", t)
+        for (pad_x, pad_y), clock in zip(pads, [clock + "b" for clock in clocks]):
             column("m1", pad_x, pad_y - 0.1, TRACK_CLOCK[clock] + 0.15, t)
             via_stack(pad_x, TRACK_CLOCK[clock], "m1", "m2", t)
 
@@ -234,20 +259,28 @@ def chopper_side(t, names):
         via_stack(QUAD_X - offset, TRACK_LOCAL[clock], "m2", "m3", t)
         via_stack(QUAD_X - offset, TRACK_CLOCK[clock], "m2", "m3", t)
     for net in ("inp", "inn", "p1", "p2"):
-        rect("m2", QUAD_X - 1.9, TRACK_LOCAL[net] - 0.15,
-             QUAD_X + QUAD_GAP + 2 * SWITCH_PITCH + 0.5, TRACK_LOCAL[net] + 0.15, t)
+        rect("m2", QUAD_X - 1.9, TRACK_LOCAL[net] - 0.15, right + 0.5, TRACK_LOCAL[net] + 0.15, t)
+
+    # vss columns either side of the switches
+    # The outer switch columns then see what the inner ones see, and the p1 and p2 risers
+    # are screened from the inputs.
+    for x in (QUAD_X - 0.45, right + 0.75):
+        column("m3", x, LOCAL_LOW, TRACK_CLOCK["q"] - 0.5, t)
+        for y in LOCAL_SHIELDS + SHIELDS:
+            via_stack(x, y, "m2", "m3", t)
+    for y in LOCAL_SHIELDS:
+        rect("m2", QUAD_X - 0.6, y - 0.15, right + 0.9, y + 0.15, t)
     label("m2", n("inp"), QUAD_X - 1.75, TRACK_LOCAL["inp"], t)
     label("m2", n("inn"), QUAD_X - 1.75, TRACK_LOCAL["inn"], t)
 
     # CH3 half
     nets = [n("xl"), n("foldp"), n("xr")]
-    columns, pads = chain("pmosHV", 6, CH3_X, MIRROR_Y, nets, ["qb", "q"], True, t)
+    columns, pads = chain("pmosHV", 6, CH3_X, MIRROR_Y, t)
     for column_x, net in zip(columns, nets):
         column("m1", column_x, STACK_Y, MIRROR_Y, t)
         via_stack(column_x, STACK_Y, "m1", "m3", t)
         if net in TRACK_T:
-            column("m3", column_x, TRACK_T[net] - 0.15, STACK_Y, t)
-            via_stack(column_x, TRACK_T[net], "m2", "m3", t)
+            stack_column(column_x, net, False, t)
         else:
             clock_top = max(TRACK_CLOCK.values()) + 1.0
             column("m3", column_x, STACK_Y, clock_top, t)
@@ -275,7 +308,7 @@ def edge_side(t):
     for j in range(7):
         y = TAIL_Y + 1.0 + 2.0 * j
         contacts(tail_x - 0.6, y, tail_x - 0.44, y + 0.16, t)
-    column("m1", tail_x - 0.52, TAIL_Y + 0.9, TRACK_B["itail"] + 0.15, t)
+    column("m1", tail_x - 0.52, TAIL_Y + 0.9, TRACK_B["s2"] + 0.15, t)
     via_stack(tail_x - 0.52, TRACK_B["itail"], "m1", "m2", t)
     dummy_x = tail_x - 1.2 - TAIL_W
     device("nmosHV", TAIL_W, TAIL_L, dummy_x, TAIL_Y, t, turned=True)
@@ -293,10 +326,12 @@ def edge_side(t):
     contacts(dummy_x + 3.59, mirror_top + 0.22, dummy_x + 4.09, mirror_top + 0.38, t)
     rect("m1", dummy_x + 0.07, mirror_top - 0.2, dummy_x + MIRROR_L + 0.61, mirror_top + 0.6, t)
 
-    # NMOS quad tap, strapped down to the bottom rail
+    # NMOS quad tap, strapped down to the bottom rail and up to the shield tracks
     tap_x = QUAD_X - 3.5
     tap("ptap1", tap_x, NQUAD_Y, 1, 6, t)
-    rect("m1", tap_x + 0.08, 0.5, tap_x + 0.92, NQUAD_Y + 5.8, t)
+    rect("m1", tap_x + 0.08, 0.5, tap_x + 0.92, STACK_HIGH, t)
+    for y in SHIELDS:
+        via_stack(tap_x + 0.5, y, "m1", "m2", t)
 
 
 chopper_side(IDENTITY, {})
@@ -327,6 +362,8 @@ for net, y in TRACK_B.items():
     rect("m2", ARRAY_X - 0.2, y - 0.15, 2 * CENTER - ARRAY_X + 0.2, y + 0.15)
 for net, y in TRACK_T.items():
     rect("m2", QUAD_X - 0.3, y - 0.15, 2 * CENTER - QUAD_X + 0.3, y + 0.15)
+for y in SHIELDS:
+    rect("m2", left_edge + 0.35, y - 0.15, right_edge - 0.35, y + 0.15)
 for net, y in TRACK_CLOCK.items():
     rect("m2", QUAD_X - 2.0, y - 0.15, 2 * CENTER - QUAD_X + 2.0, y + 0.15)
     label("m2", net, QUAD_X - 1.85, y)
