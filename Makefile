@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 
-.PHONY: all setup test signoff plots layout clean
+.PHONY: all setup test signoff plots layout layout-png clean
 
 all: test signoff
 
@@ -36,3 +36,9 @@ layout: build/layout/akarel_input_stage.gds
 
 build/layout/akarel_input_stage.gds: layout/akarel_input_stage.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_input_stage.py
+
+# doc/input_stage_layout.png is generated: layout/plot_layout.py renders the GDS above
+layout-png: doc/input_stage_layout.png
+
+doc/input_stage_layout.png: build/layout/akarel_input_stage.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py
