@@ -1,6 +1,5 @@
 # Datasheet picture of the input stage layout
 import os
-import klayout.db as db
 import klayout.lay as lay
 
 GDS = "build/layout/akarel_input_stage.gds"
