@@ -39,7 +39,7 @@ CH3_X = 0.19
 CENTER = ARRAY_X + (32 * ARRAY_PITCH + 0.30) / 2
 
 # routing tracks, centre lines, bottom to top
-# Every column that lands on a stack crosses all of it, and vss tracks split the stack
+# Every column that lands on a stack crosses all of it, and vss tracks split the upper stack
 # into groups, so each net has the same neighbours as its mirror image.
 TRACK_B = {"s1": 16.95, "itail": 17.6, "s2": 18.25}
 STACK = ["vss", "g1p", "g1n", "vss", "g2p", "g2n", "vss", "xl", "dl", "dr", "xr", "vss"]
