@@ -58,7 +58,7 @@ def step_gain(time, out, vin, starts, before, after, periods=2):
 def step():
     table, time, out, vin = transient("step.txt")
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    gain, in_change = step_gain(time, out, vin, starts, before=1, after=4)
+    gain, in_change = step_gain(time, out, vin, starts, before=0, after=3)
     return {"out_step_mv": gain * STEP_INPUT * 1e3, "in_step_mv": in_change * 1e3, "gain": gain}
 
 
@@ -67,14 +67,14 @@ def offset():
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
     # The offset that CH1 drives across the bridge is the amplifier's own,
     # so v(inp, inn) is printed beside the figure and not subtracted.
-    mean_out = chopped_mean(time, out, starts, 3, 8)
-    window = (time >= starts[3]) & (time <= starts[11])
+    mean_out = chopped_mean(time, out, starts, 1, 8)
+    window = (time >= starts[1]) & (time <= starts[9])
     mid = supply() / 2
     swing = max(np.max(np.abs(table["v(outp)"][window] - mid)), np.max(np.abs(table["v(outn)"][window] - mid)))
     return {
         "vos_uv": abs(mean_out) / DESIGN_GAIN["0010"] * 1e6,
         "vos_signed_uv": mean_out / DESIGN_GAIN["0010"] * 1e6,
-        "vin_uv": chopped_mean(time, vin, starts, 3, 8) * 1e6,
+        "vin_uv": chopped_mean(time, vin, starts, 1, 8) * 1e6,
         "ripple_mv": (np.max(out[window]) - np.min(out[window])) * 1e3,
         "swing_v": swing,
     }
@@ -100,20 +100,20 @@ def gm_ratio():
 def gain():
     table, time, out, vin = transient("gain.txt")
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    measured, _ = step_gain(time, out, vin, starts, before=0, after=5, periods=4)
+    measured, _ = step_gain(time, out, vin, starts, before=0, after=3)
     return {"gain": measured, "error_pct": (measured / DESIGN_GAIN["0010"] - 1) * 100}
 
 
 def psrr():
     table, time, out, vin = transient("psrr.txt", extra=["v(sup)"])
     starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    ripple = sine_amplitude(time, table["v(sup)"], 1e3, starts[3], 2)
-    output = sine_amplitude(time, out, 1e3, starts[3], 2)
+    ripple = sine_amplitude(time, table["v(sup)"], 1e3, starts[1], 2)
+    output = sine_amplitude(time, out, 1e3, starts[1], 2)
     referred = output / DESIGN_GAIN["0010"]
     return {
         "psrr_db": 20 * math.log10(ripple / referred),
         "supply_ripple_mv": ripple * 1e3,
-        "vin_ripple_uv": sine_amplitude(time, vin, 1e3, starts[3], 2) * 1e6,
+        "vin_ripple_uv": sine_amplitude(time, vin, 1e3, starts[1], 2) * 1e6,
     }
 
 

@@ -6,13 +6,13 @@
 * The supply ramps up from zero, so no operating point is needed.
 vsup sup 0 pwl(0 0 1u {vdd})
 een ens 0 sup 0 1
-vs bx 0 pwl(0 -10m 250.5u -10m 250.51u 10m)
+vs bx 0 pwl(0 -10m 150.5u -10m 150.51u 10m)
 xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 .control
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2
-tran 20n 502u uic
+tran 250n 302u uic
 wrdata gain.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end

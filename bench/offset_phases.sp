@@ -14,7 +14,7 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save outp outn
-tran 100n 200u uic
+tran 250n 200u uic
 wrdata offset_phases.txt v(outp) v(outn)
 .endc
 .end

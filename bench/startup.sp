@@ -15,7 +15,7 @@ set wr_vecnames
 set wr_singlescale
 save vsense#branch outp outn sup
 * long enough for the 1 ms ramp and 300 us after it
-tran 50n 1.3m
+tran 250n 1.3m
 wrdata startup.txt i(vsense) v(outp) v(outn) v(sup)
 .endc
 .end

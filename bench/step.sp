@@ -7,13 +7,13 @@
 vsup sup 0 pwl(0 0 1u {vdd})
 een ens 0 sup 0 1
 * The series source moves v(inp, inn) by about half its value.
-vs bx 0 pwl(0 0 200.5u 0 200.51u -10m)
+vs bx 0 pwl(0 0 150.5u 0 150.51u -10m)
 xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 .control
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2
-tran 20n 352u uic
+tran 250n 302u uic
 wrdata step.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end
