@@ -21,7 +21,7 @@ test: setup
 # signoff runs each bench's post step with the python3 that PATH finds first
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-signoff: setup layout
+signoff: setup layout extracted
 	@status=0; for config in $(CONFIGS); do \
 		PATH=$(BIN):$$PATH signoff run $$config || status=1; \
 	done; exit $$status
@@ -42,3 +42,10 @@ layout-png: doc/input_stage_layout.png
 
 doc/input_stage_layout.png: build/layout/akarel_input_stage.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py
+
+# Magic's extraction of the input stage, its fingers merged for the whole-amplifier benches
+extracted: build/extracted/akarel_input_stage.merged.spice
+
+build/extracted/akarel_input_stage.merged.spice: build/layout/akarel_input_stage.gds akarel/merge_fingers.py setup
+	PATH=$(BIN):$$PATH signoff extract signoff/input_stage.toml akarel_input_stage
+	$(VENV)/bin/python -m akarel.merge_fingers build/extracted/akarel_input_stage.spice $@
