@@ -20,10 +20,12 @@ test: setup
 
 # signoff runs each bench's post step with the python3 that PATH finds first
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+# Each ngspice run takes longer when every core is busy, so at most four run at once.
+JOBS := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 signoff: setup layout extracted
 	@status=0; for config in $(CONFIGS); do \
-		PATH=$(BIN):$$PATH signoff run $$config || status=1; \
+		PATH=$(BIN):$$PATH signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 plots: setup

@@ -3,8 +3,6 @@
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/shunts.inc
 .include $ROOT/bench/held_op.inc
-* ngspice has no .noise with the KLU solver of the simulator options
-.option sparse
 .param g0=0 g1=1 g2=0 g3=0
 vsup sup 0 {vdd}
 ven ens 0 {vdd}

@@ -608,30 +608,132 @@ margin. The step bench reads 500.0 mV at tt and 499.9 mV at ss_hot.
 ``gain_network_codes`` stays in ``signoff/crossings.toml`` at ff_hot_low,
 ss_cold_bcs and ss_hot, where it missed, for about 5 CPU seconds in CI.
 
-Open cases at the crossings
----------------------------
+Cases closed after the crossings
+-------------------------------
 
-At ss_hot the noise and psrr_hf benches give no value. Their operating point
-fails in gmin and source stepping and then in the transient fallback, because
-these decks, unlike the probed loop benches, set no nodesets for the bias core
-and the clock driver's latches. With the loop benches' nodesets added to a
-copy of the first pass's run deck, noise reads 40.6 nV/rtHz and psrr_hf
-37.2 dB there. The noise row stays in ``signoff/crossings.toml`` at ss_hot,
-where its failed operating point takes about 95 CPU seconds.
+Three cases were left open by the first crossing runs and have since been
+closed. The figures come from ``signoff sim signoff/crossings.toml BENCH
+--corner CORNER -j 2`` on the final drawing of the input stage (extracted,
+capacitance only, fingers merged) and the schematics of the other blocks.
 
-The stretch row at 10 MHz misses at ff_hot_low, ff_hot_wcs and tt_wcs, and
-at the CI corners ss_cold and ff_hot, down to 37.3 dB at ff_hot_wcs. The same
-command with ``--schematic`` gives 74.3 dB at tt (on ``signoff/akarel.toml``)
-and 72.7 dB at ff_hot_low, so the loss comes from the drawn input stage. Its
-wiring capacitance is not symmetric. dl couples 25.8 fF to g2n where dr
-couples 4.4 fF to g2p, and dr couples 25.9 fF to xl where dl couples 5.8 fF
-to xr. Averaging every mirrored pair of wiring capacitors in
-the extracted netlist restored 69.7 dB at tt_bcs, against 41.0 dB as drawn.
-The row stays in ``signoff/crossings.toml`` at ff_hot_wcs.
+At ss_hot the noise and psrr_hf benches gave no value, because their operating
+point failed in gmin and source stepping and then in the transient fallback.
+Unlike the probed loop benches, these decks had no nodesets for the bias core
+and the clock driver's latches. They now include ``bench/held_op.inc`` with
+the same guesses, and ss_hot reads 40.6 nV/rtHz and 70.5 dB. The noise row stays
+in ``signoff/crossings.toml`` at ss_hot.
 
-The ``gm_ratio`` bench holds both folding nodes at 2.96 V whatever the supply.
-In the amplifier they sit 0.41 V under vdd (2.59 V in the operating point of
-the loop bench's run deck at ff_hot_low), so at 3.0 V the recycling mirrors'
-outputs keep only 40 mV and Gm1 falls from 145 µS at tt_bcs to 39 µS at
-ss_hot. The nominal ratio still reads zero, because the halves are identical
-without mismatch, but the 3.0 V figures do not describe the stage.
+The stretch row at 10 MHz missed at five corners, down to 37.3 dB at
+ff_hot_wcs, while ``--schematic`` gave 74.3 dB at tt. The first drawing of
+the input stage coupled dl 25.8 fF to g2n where dr coupled 4.4 fF to g2p, and
+dr 25.9 fF to xl where dl coupled 5.8 fF to xr. Averaging every mirrored pair of
+wiring capacitors in the extracted netlist restored 69.7 dB at tt_bcs, against
+41.0 dB as drawn. The routing is now symmetric, with vss tracks between the
+signal groups, and mirror-image nets agree to 0.1 fF. The row reads 70.5 dB
+to 75.5 dB over the crossings, and stays in ``signoff/crossings.toml`` at
+ff_hot_wcs.
+
+The ``gm_ratio`` bench held both folding nodes at 2.96 V whatever the supply.
+In the amplifier they sit about 0.4 V under vdd (2.59 V at ff_hot_low), so at
+3.0 V the recycling mirrors' outputs kept only 40 mV and Gm1 fell from
+145 µS at tt_bcs to 39 µS at ss_hot. The bench now holds them at vdd - 0.4 V,
+and Gm1 reads 145 µS at tt, 157 µS at ss_cold and 125 µS at ff_hot.
+
+One case is open. At ff_cold the ``cmfb`` bench has found no operating point
+since the symmetric routing, the merged fingers and the 1 aF node shunts came
+in (it read 60.1° before them). gmin and source stepping fail,
+and ngspice's transient fallback ran for over 12 CPU minutes without an end,
+so the run was stopped. ``loop`` and ``psrr_hf`` converge there once the
+small-signal decks use the Sparse solver (70.1° and 76.9 dB). ff_cold is not a
+CI corner, and the case is listed in ``signoff/pending``.
+
+Node shunts out of the transients
+---------------------------------
+
+The node shunts (``rshunt=1e10``) were in the simulator options of every run,
+and they started the bias core without its start-up device, so they could hide
+any other stuck state as well. They are now in ``bench/shunts.inc``, which
+only the decks that need an operating point include (``noise``, ``loop``,
+``cmfb`` and ``psrr_hf``). Every transient starts from a supply ramp with
+``uic`` and runs without them. The zero-state keeper that the start-up fault
+once needed is gone, see "Start-up fault without the zero-state keeper".
+
+Operating point of the small-signal benches
+-------------------------------------------
+
+signoff noted that ``loop`` and ``cmfb`` reached their operating point only
+through ngspice's transient fallback, which can leave the clock driver's latch
+or the bias core in a wrong state. gmin and source stepping failed at ff_hot,
+because with no guess the bias core and the phase latches have more than one
+solution. The probed top level (``bench/probed_top.inc``) and the other
+small-signal decks (``bench/held_op.inc``) now set nodesets from the enabled
+phase 1 state: the bias gate lines near their running values, the start-up
+detector high, and each latch in the state that ck1 high gives. The
+operating point then converges directly at every CI corner, and the margins
+are unchanged to 0.1°.
+
+These decks also select ngspice's Sparse solver in place of the KLU solver of
+the simulator options, because ngspice has no ``.noise`` with KLU, and because
+at ff_cold the operating point of ``loop`` and ``psrr_hf`` converged only with
+Sparse.
+
+Simulator settings for a two-core CI
+------------------------------------
+
+The whole CI run took about 257 CPU minutes on the schematic, and the
+extracted input stage made each transient about 12 % slower, against a budget
+of 180 CPU minutes that a two-core machine can finish within two hours. The
+chopping transients cost nearly all of it, because every clock edge sets off
+the clock driver's chain of gates and each chopper period needs about 1800
+time points. Four changes bring the run inside the budget without dropping a
+corner, a sample or a row.
+
+The largest time step of the chopping transients went from 20 ns to 250 ns
+(``tran 250n``), and the simulator options select the KLU solver. A
+comparison on one netlist (``signoff sim`` of every bench at tt with two
+mismatch samples, before and after, in one checkout) gave 65 % of the CPU
+time per run, and moved no figure by more than a tenth of its margin. The
+largest moves were 0.03 mV on ``clock_stop_restart`` (margin 16.5 mV),
+0.027 dB on ``psrr`` (margin 42 dB), 0.04° on ``cmfb_phase_margin`` (margin
+16°), 0.001 µs on ``bias_start`` and 0.0007 µV on ``offset``.
+
+The records were cut to the periods that they measure. The gain bench now
+averages two whole chopper periods either side of its step in place of four,
+and the step, offset and psrr benches start measuring one chopper period
+after the supply ramp in place of three. On the same records the shorter
+windows gave the same figures to 1e-5 of the gain, 0.001 µV of offset and
+0.01 dB of rejection, because the amplifier has settled within its first
+chopper period. The gain record fell from 502 µs to 302 µs, offset from
+602 µs to 502 µs, psrr from 2.202 ms to 2.102 ms and step from 352 µs to
+302 µs.
+
+Magic writes each finger of the input stage as a transistor of its own, 89
+in all where the schematic has 31 instances, and each costs a PSP evaluation
+at every time point. ``make extracted`` merges parallel fingers back into
+multi-finger devices (``akarel/merge_fingers.py``), with their junction areas
+and perimeters summed and every wiring capacitor kept, and the benches of the
+whole amplifier simulate that netlist. The step bench then took 56 CPU
+seconds in place of 68 and read the same 499.98 mV.
+
+With the default ``trtol`` of 7, most chopping transients stopped with
+"timestep too small", always naming node inp, a few nanoseconds after a clock
+edge. The name carries no information: capacitance added at inp changes
+nothing, and the failure moves to another edge with any change of the
+netlist. ``trtol`` of 3, ``method=trap``, ``vntol=1e-5``, ``reltol`` of 3e-4 or
+1e-3, and either solver failed in the same way, so ``trtol=1`` stays.
+
+With ``trtol=1`` and the 250 ns largest step, the first whole run still lost
+8 of 110 chopping transients in the same way, each exactly where ck2 starts to
+rise. The cause is in the clock driver. Its NOR gates have two PMOS devices in
+series, and while both are off the node between them (req2x, ph1x, ph2x,
+on1x, rstx, setx, qnx, qbnx) is held only by leakage of about 1 fA. With the
+default current tolerance of 1 pA (``abstol=1e-12``), Newton accepts such a
+node wherever it happens to be, and the state that it carries into the next
+edge can have no solution at any step length. With ``abstol=1e-14`` all 8 runs
+went through, and so did two earlier failing runs with other netlists, while
+``abstol=1e-13`` still lost one of them and a looser ``abstol`` failed sooner.
+Breakpoints ahead of each rising edge did not help, and clock edges drawn as
+smooth functions of time failed at almost every edge. A 1 aF capacitance
+from every node to ground (``cshunt``) cured one run and not the others, and is
+not used.
+

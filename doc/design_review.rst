@@ -34,8 +34,10 @@ Plan review
      - The amplifier's vdd pin has its own 0 V sense source; every current
        figure reads it.
      - Fault ``tests/faults/no_startup.patch`` removes the start-up device and
-       must fail ``startup_current``. The startup bench prints the output
-       common-mode error. Built.
+       must fail ``startup_current`` (it does at tt and ss_cold, while at
+       ff_hot leakage starts the core) and, as ``no_startup_block``, the bias
+       block's own ``bias_start`` row (at every corner). The startup bench
+       prints the output common-mode error. Built.
    * - R3
      - Both clock pins low (gap, stopped clock, static bench) opened CH3 and CH4,
        and the folding nodes collapsed.
@@ -44,7 +46,12 @@ Plan review
        driver latches its phase (see S2).
      - Bench ``clock_stop`` (1 ms stop and restart), project rows on the
        stopped output and the step after restart. Built. The offset bench at
-       20 ns and 200 ns gaps is not yet built.
+       20 ns and 200 ns gaps was run once outside CI (``signoff sim
+       signoff/akarel.toml offset --corner tt --samples 3 --at gap=20n,200n``,
+       schematic with the extracted input stage and 100 ns steps): the three
+       samples read 1.484, 1.440 and -2.756 µV at both gaps, equal to
+       0.0001 µV, because the clock driver latches the phase and makes its
+       own dead time. Built.
    * - R4
      - Phase margin summed to about 54° at tt with Cm = 3 pF.
      - moderate
@@ -72,7 +79,8 @@ Plan review
      - moderate
      - Transient benches start from a supply ramp and measure after three to
        four periods; the table is corrected from measured times.
-     - CPU time per bench at tt in the design notes. Built.
+     - CPU time per bench at tt in the design notes, and ``.ci/run`` prints
+       its CPU minutes beside its wall time. Built.
    * - R8
      - One gate per gain branch with all centres joined left half of each off
        branch in circuit (code 0010 gave 152).
@@ -86,15 +94,24 @@ Plan review
      - One Tian probe in each output wire, driven in opposite phase (loop) and
        in phase (cmfb).
      - pytest on a fully differential two-pole case with known differential and
-       common-mode margins (``tests/test_post.py``). Built. The cross-check
-       against a gain-20 step overshoot is not yet built.
+       common-mode margins (``tests/test_post.py``). Bench ``overshoot``: a
+       1 mV step at gain 20 with the choppers held, whose overshoot gives the
+       margin of the two-pole loop that overshoots as much (project row
+       ``step_phase_margin``, at least 55°, pytest on a known second-order
+       response). It reads 74.9°, 76.0° and 69.0° at tt, ss_cold and ff_hot
+       against 72.6°, 74.9° and 66.3° from the probes. Built.
    * - R10
      - The cm sense node puts a low pole in a fast common-mode loop.
      - serious
      - A quarter of each sink steered by vcmfb, feed-forward capacitors from the
        outputs to cm (2 pF each, see the design notes).
-     - Bench ``cmfb`` at codes 0000 and 1111 at every corner. Built. The
-       common-mode step transient is not yet built.
+     - Bench ``cmfb`` at codes 0000 and 1111 at every corner. Bench
+       ``cm_step``: a 1 µA step into each output at code 1111 with the
+       choppers held, taken out by the CMFB, whose first undershoot gives a
+       two-pole margin (project row ``cm_step_phase_margin``, at least 45°).
+       It reads 55.7°, 57.8° and 46.3° at tt, ss_cold and ff_hot, against
+       61.0°, 63.1° and 53.2° from the probes; the step response reads a few
+       degrees low because it also carries the output node's own pole. Built.
    * - R11
      - The bench's series source moves the input by half its value.
      - moderate
