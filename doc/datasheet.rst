@@ -11,8 +11,11 @@ tail match. Choppers at both inputs (CH1, CH2), at the folding nodes (CH3) and
 at the sinks (CH4) move the offset and flicker noise of everything ahead of the
 cascodes to 20 kHz, and averaging over whole chopper periods removes them.
 
-All figures here are from the schematic, from the sign-off run that CI made on
-2026-12-22, which the README's table also comes from, unless another run is named.
+All figures here come from the sign-off run that CI made in a fresh clone on
+2026-12-23, which the README's table also comes from, unless another run is
+named. That run simulates the input stage and its choppers as extracted from
+their layout (capacitance only, parallel fingers merged) and the other blocks
+from their schematics.
 
 Pins
 ----
@@ -49,7 +52,7 @@ over whole chopper periods. At gain 200 that ripple is about ±0.12 V at 1σ on
 top of the signal.
 
 With en low the bias core, the CMFB reference divider and tail, the output
-gates and the clock inputs are switched off, and the amplifier draws 0.21 µA
+gates and the clock inputs are switched off, and the amplifier draws 0.016 µA
 at tt (``enable``). When en rises, the bias restarts through its start-up
 circuit in about 5 µs.
 
@@ -68,40 +71,40 @@ Characteristics
      - 32.4 to 36.3
      - noise
    * - residual offset, 10 samples
-     - 0.4 to 3.8 µV
+     - 0.01 to 4.4 µV
      - tt only
      - offset
    * - gain error at code 100, 8 samples a corner
-     - -0.26 to +0.20 %
-     - -0.60 to +0.20 %
+     - -0.69 to +0.14 %
+     - -0.80 to +0.15 %
      - gain
    * - supply rejection at 1 kHz, 10 samples
      - 126 dB or more
      - tt only
      - psrr
    * - supply rejection at 10 MHz
-     - 68.1 dB
-     - 65.8 to 68.1
+     - 74.1 dB
+     - 72.0 to 74.1
      - psrr_hf
    * - loop crossover and phase margin at gain 20
-     - 466 kHz, 73.7°
-     - 67.7° to 75.9°
+     - 465 kHz, 72.6°
+     - 66.3° to 74.9°
      - loop
    * - common-mode loop phase margin
-     - 62.8°
-     - 55.1° to 64.8°
+     - 61.0°
+     - 53.2° to 63.1°
      - cmfb
    * - supply current, enabled
-     - 88.3 µA
+     - 87.4 µA
      - 66 to 122 µA
      - current, startup
    * - supply current, en low
-     - 0.21 µA
-     - 0.18 to 0.24 µA
+     - 0.016 µA
+     - 0.013 to 0.033 µA
      - enable
    * - start-up after a 1 µs supply ramp
-     - 4.0 µs
-     - 4.9 to 5.2 µs
+     - 4.1 µs
+     - 4.9 to 5.4 µs
      - startup
 
 The step response and the loop gain at tt are drawn below (``make plots``,
@@ -112,6 +115,24 @@ The step response and the loop gain at tt are drawn below (``make plots``,
 .. image:: loop_tt.png
 
 The noise is an estimate: ngspice has no periodic noise analysis, so the noise
-bench holds the choppers in phase 1 and runs ``.noise``. No layout is drawn
-yet, so no figure comes from an extracted netlist, and the model that will
+bench holds the choppers in phase 1 and runs ``.noise``. The model that will
 give linearity and long spectra is not built yet.
+
+Layout
+------
+
+Only the input stage is drawn so far. It occupies 174.4 µm × 77.5 µm
+(13 514 µm², ``signoff run signoff/input_stage.toml``, which also runs DRC and
+LVS on it). The Gm1 and Gm2 input devices form one row of 32 fingers of
+25/4 µm with a dummy at each end, and each of the eight half-devices has four
+fingers placed about the row's common centroid. Below the row, the two tails
+are interdigitated as seven 8.5/14 µm units each around their reference diode.
+Above it, the recycling mirrors form a row of eight finger pairs, in which each
+1:3 mirror is centred on its own diode. CH1 and CH2 sit at the two ends as
+mirror images, and the two halves of CH3 sit at the ends of the mirror row.
+The signal tracks run in groups separated by vss tracks, so mirror-image nets
+are loaded equally, to within 0.1 fF on the gate and output nets. The picture
+is drawn from the GDS by ``make layout-png`` (``layout/plot_layout.py``).
+
+.. image:: input_stage_layout.png
+

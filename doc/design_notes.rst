@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Each design failure met while building the first transistor-level amplifier,
-with its cause and fix. Figures come from the schematic, from ``signoff sim``
-runs of the bench named beside them at tt while designing, unless a corner or
-the whole sign-off run is named.
+Each design failure met while building the amplifier and drawing its input
+stage, with its cause and fix. Figures come from ``signoff sim`` runs of the
+bench named beside them at tt while designing, unless a corner or the whole
+sign-off run is named. Sections up to "CPU time per bench" simulate the
+schematic alone; later ones simulate the extracted input stage (capacitance
+only) with the schematics of the other blocks, unless they say otherwise.
 
 Common-mode loop margin of 38°
 ------------------------------
@@ -644,7 +646,7 @@ since the symmetric routing, the merged fingers and the 1 aF node shunts came
 in (it read 60.1° before them). gmin and source stepping fail,
 and ngspice's transient fallback ran for over 12 CPU minutes without an end,
 so the run was stopped. ``loop`` and ``psrr_hf`` converge there once the
-small-signal decks use the Sparse solver (70.1° and 76.9 dB). ff_cold is not a
+decks use the Sparse solver (70.1° and 76.9 dB). ff_cold is not a
 CI corner, and the case is listed in ``signoff/pending``.
 
 Node shunts out of the transients
@@ -672,10 +674,10 @@ detector high, and each latch in the state that ck1 high gives. The
 operating point then converges directly at every CI corner, and the margins
 are unchanged to 0.1°.
 
-These decks also select ngspice's Sparse solver in place of the KLU solver of
-the simulator options, because ngspice has no ``.noise`` with KLU, and because
-at ff_cold the operating point of ``loop`` and ``psrr_hf`` converged only with
-Sparse.
+With the KLU solver, tried for the transients, the operating point of
+``loop`` and ``psrr_hf`` failed at ff_cold and that of ``psrr_hf`` at tt, and
+ngspice has no ``.noise`` with KLU, so every deck keeps the default Sparse
+solver.
 
 Simulator settings for a two-core CI
 ------------------------------------
@@ -685,17 +687,8 @@ extracted input stage made each transient about 12 % slower, against a budget
 of 180 CPU minutes that a two-core machine can finish within two hours. The
 chopping transients cost nearly all of it, because every clock edge sets off
 the clock driver's chain of gates and each chopper period needs about 1800
-time points. Four changes bring the run inside the budget without dropping a
-corner, a sample or a row.
-
-The largest time step of the chopping transients went from 20 ns to 250 ns
-(``tran 250n``), and the simulator options select the KLU solver. A
-comparison on one netlist (``signoff sim`` of every bench at tt with two
-mismatch samples, before and after, in one checkout) gave 65 % of the CPU
-time per run, and moved no figure by more than a tenth of its margin. The
-largest moves were 0.03 mV on ``clock_stop_restart`` (margin 16.5 mV),
-0.027 dB on ``psrr`` (margin 42 dB), 0.04° on ``cmfb_phase_margin`` (margin
-16°), 0.001 µs on ``bias_start`` and 0.0007 µV on ``offset``.
+time points. Three changes were kept, and none drops a corner, a sample or a
+row.
 
 The records were cut to the periods that they measure. The gain bench now
 averages two whole chopper periods either side of its step in place of four,
@@ -713,27 +706,62 @@ at every time point. ``make extracted`` merges parallel fingers back into
 multi-finger devices (``akarel/merge_fingers.py``), with their junction areas
 and perimeters summed and every wiring capacitor kept, and the benches of the
 whole amplifier simulate that netlist. The step bench then took 56 CPU
-seconds in place of 68 and read the same 499.98 mV.
+seconds in place of 68 and read the same 499.98 mV, and the loop, cmfb, noise
+and psrr_hf figures moved by under 0.05 at the three corners.
 
-With the default ``trtol`` of 7, most chopping transients stopped with
-"timestep too small", always naming node inp, a few nanoseconds after a clock
-edge. The name carries no information: capacitance added at inp changes
-nothing, and the failure moves to another edge with any change of the
-netlist. ``trtol`` of 3, ``method=trap``, ``vntol=1e-5``, ``reltol`` of 3e-4 or
-1e-3, and either solver failed in the same way, so ``trtol=1`` stays.
+The two benches with the clock held, ``startup`` and ``offset_phases``, run
+with a 250 ns largest step (was 50 ns and 100 ns). offset_phases gave the same
+figures to 0.0001 µV over its 10 samples, and startup_time read 4.066 µs
+against 4.031 µs, against a limit of 100 µs. CI also runs at most four
+simulations at once, because a run took up to twice as long with all eight
+cores busy.
 
-With ``trtol=1`` and the 250 ns largest step, the first whole run still lost
-8 of 110 chopping transients in the same way, each exactly where ck2 starts to
-rise. The cause is in the clock driver. Its NOR gates have two PMOS devices in
-series, and while both are off the node between them (req2x, ph1x, ph2x,
-on1x, rstx, setx, qnx, qbnx) is held only by leakage of about 1 fA. With the
-default current tolerance of 1 pA (``abstol=1e-12``), Newton accepts such a
-node wherever it happens to be, and the state that it carries into the next
-edge can have no solution at any step length. With ``abstol=1e-14`` all 8 runs
-went through, and so did two earlier failing runs with other netlists, while
-``abstol=1e-13`` still lost one of them and a looser ``abstol`` failed sooner.
-Breakpoints ahead of each rising edge did not help, and clock edges drawn as
-smooth functions of time failed at almost every edge. A 1 aF capacitance
-from every node to ground (``cshunt``) cured one run and not the others, and is
-not used.
+The largest step of the chopping transients stays at 20 ns. A 250 ns step
+with the KLU solver took 65 % of the CPU time on one netlist and moved no
+figure at tt by more than a tenth of its margin (largest moves: 0.03 mV of
+``clock_stop_restart``, 0.027 dB of ``psrr``, 0.04° of ``cmfb_phase_margin``),
+and the first whole CI run with it (and 1 aF node shunts) took 209 CPU
+minutes on eight cores. That run
+lost 8 of its 64 chopping transients to "timestep too small", each exactly
+where ck2 starts to rise, so a run with it would not reliably pass. These
+attempts were recorded, most of them on the 8 lost runs, each run again from
+its own deck and netlist (runs stopped by hand before their end are not
+counted):
 
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - runs that went through
+   * - default ``trtol`` (7) in place of 1, on earlier netlists
+     - few; most chopping runs stopped at an edge
+   * - ``trtol=3``, ``method=trap``, ``reltol`` 3e-4 or 1e-3, or
+       ``vntol=1e-5``, on earlier netlists
+     - some; each setting stopped other runs
+   * - 1 aF from every node to ground (``cshunt=1e-18``)
+     - it was in the run that lost the 8
+   * - breakpoints 40 ns and 20 ns ahead of each rising clock edge
+     - 3 of 5
+   * - clock edges drawn as smooth functions of time
+     - 0 of 7
+   * - ``abstol=1e-13`` (with the 1 aF shunts)
+     - 5 of 6
+   * - ``abstol=1e-14``
+     - 4 of 5
+   * - ``abstol=1e-15``
+     - 6 of 7
+   * - 100 ns largest step
+     - 5 of 7
+   * - 20 ns largest step
+     - 2 of 2 tried
+
+The node that ngspice names, inp, carries no information: capacitance added
+at inp changes nothing, and the failure moves to another edge with any change
+of the netlist. The clock driver's NOR gates hold the node between their two
+series PMOS devices only by leakage while both are off, and the kit's rppd
+resistors carry a self-heating node with almost no capacitance. Either kind of
+node could let Newton accept a state from which the next edge has no
+solution, and tighter current tolerances and small shunt capacitors each
+cured some runs, but no setting cured all of them. The CPU budget is therefore
+not met, and the item stays in ``signoff/pending`` with the figure of the last
+CI run (see the README).

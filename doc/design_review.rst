@@ -79,8 +79,11 @@ Plan review
      - moderate
      - Transient benches start from a supply ramp and measure after three to
        four periods; the table is corrected from measured times.
-     - CPU time per bench at tt in the design notes, and ``.ci/run`` prints
-       its CPU minutes beside its wall time. Built.
+     - CPU time per bench in the design notes, and ``.ci/run`` prints its CPU
+       minutes beside its wall time. The budget of 180 CPU minutes for the
+       whole run is not met with 20 ns steps, and a 250 ns step lost runs
+       (Design notes, Simulator settings for a two-core CI). Open, in
+       ``signoff/pending``.
    * - R8
      - One gate per gain branch with all centres joined left half of each off
        branch in circuit (code 0010 gave 152).
@@ -98,7 +101,7 @@ Plan review
        1 mV step at gain 20 with the choppers held, whose overshoot gives the
        margin of the two-pole loop that overshoots as much (project row
        ``step_phase_margin``, at least 55°, pytest on a known second-order
-       response). It reads 74.9°, 76.0° and 69.0° at tt, ss_cold and ff_hot
+       response). In the CI run of 2026-12-23 it reads 74.9°, 76.0° and 69.0° at tt, ss_cold and ff_hot
        against 72.6°, 74.9° and 66.3° from the probes. Built.
    * - R10
      - The cm sense node puts a low pole in a fast common-mode loop.
@@ -109,7 +112,7 @@ Plan review
        ``cm_step``: a 1 µA step into each output at code 1111 with the
        choppers held, taken out by the CMFB, whose first undershoot gives a
        two-pole margin (project row ``cm_step_phase_margin``, at least 45°).
-       It reads 55.7°, 57.8° and 46.3° at tt, ss_cold and ff_hot, against
+       In the same run it reads 55.7°, 57.8° and 46.3° at tt, ss_cold and ff_hot, against
        61.0°, 63.1° and 53.2° from the probes; the step response reads a few
        degrees low because it also carries the output node's own pole. Built.
    * - R11

@@ -21,51 +21,67 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), from the
-whole sign-off run that `.ci/run` made in a fresh clone on 2026-12-22, at tt
-(3.3 V, 27 °C), ss_cold (ss, 3.0 V, -20 °C, wcs passives) and ff_hot (ff,
-3.6 V, 105 °C, bcs passives). Each cell names the bench that made it; "worst"
-is the worst over the corners and mismatch samples that the row runs.
+All figures below come from the whole sign-off run that `.ci/run` made in a
+fresh clone on 2026-12-23 (commit a1f351b), at tt (3.3 V, 27 °C), ss_cold (ss,
+3.0 V, -20 °C, wcs passives) and ff_hot (ff, 3.6 V, 105 °C, bcs passives).
+Rows marked "extracted" simulate the whole amplifier with the input stage and
+its choppers extracted from their layout (Magic, capacitance only, parallel
+fingers merged) and the other blocks from their schematics. Rows marked
+"schematic" run a block bench on its schematic alone. Each row names its
+bench; "worst" is the worst over the corners and mismatch samples that the
+row runs.
 
-| row | limit | tt | worst (where) | bench | state |
-|---|---|---|---|---|---|
-| input noise at 20 kHz, gain 100, estimate from .noise | ≤ 60 nV/rtHz | 33.6 | 36.3 (ff_hot) | noise | met |
-| residual offset, 10 samples | ≤ 30 µV | 0.4 to 3.8 | 3.8 (tt sample 8) | offset | met |
-| gain error at code 100, 8 samples a corner | ±1.5 % | -0.26 to +0.20 | -0.60 (ff_hot sample 3) | gain | met |
-| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 126 to 166 | 126 (tt sample 7) | psrr | met |
-| phase margin at gain 20 | ≥ 55° | 73.7 | 67.7 (ff_hot) | loop | met |
-| supply current | ≤ 120 µA | 88.3 | tt only | current | met |
-| supply rejection at 10 MHz (stretch) | ≥ 40 dB | 68.1 | 65.8 (ss_cold) | psrr_hf | met |
-| model noise against transistors | ±1.5 dB | none | | model | not built, pending |
-| 5 mV step at gain 100, tt | 475 to 525 mV | 500.0 | tt only | step | met |
-| 5 mV step at gain 100, every corner | 475 to 525 mV | 500.0 | 498.4 (ff_hot) | step | met |
-| common-mode loop margin, codes 0000 and 1111 | ≥ 45° | 62.8 | 55.1 (ff_hot) | cmfb | met |
-| start-up time after the supply ramp | ≤ 100 µs | 4.0 | 5.2 (ff_hot, 1 µs ramp) | startup | met |
-| supply current after start-up | ≥ 30 µA | 87.2 | 66.2 (ss_cold) | startup | met |
+| row | limit | tt | worst (where) | bench | netlist | state |
+|---|---|---|---|---|---|---|
+| input noise at 20 kHz, gain 100, estimate from .noise | ≤ 60 nV/rtHz | 33.6 | 36.3 (ff_hot) | noise | extracted | met |
+| residual offset, 10 samples | ≤ 30 µV | 0.01 to 4.4 | 4.4 (tt sample 3) | offset | extracted | met |
+| gain error at code 100, 8 samples a corner | ±1.5 % | -0.69 to +0.14 | -0.80 (ss_cold sample 5) | gain | extracted | met |
+| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 126 to 146 | 126 (tt sample 4) | psrr | extracted | met |
+| phase margin at gain 20 | ≥ 55° | 72.6 | 66.3 (ff_hot) | loop | extracted | met |
+| supply current | ≤ 120 µA | 87.4 | tt only | current | extracted | met |
+| supply rejection at 10 MHz (stretch) | ≥ 40 dB | 74.1 | 72.0 (ss_cold) | psrr_hf | extracted | met |
+| model noise against transistors | ±1.5 dB | none | | model | | not built, pending |
+| 5 mV step at gain 100, tt | 475 to 525 mV | 500.0 | tt only | step | extracted | met |
+| 5 mV step at gain 100, every corner | 475 to 525 mV | 500.0 | 498.6 (ff_hot) | step | extracted | met |
+| common-mode loop margin, codes 0000 and 1111 | ≥ 45° | 61.0 | 53.2 (ff_hot) | cmfb | extracted | met |
+| start-up time after the supply ramp | ≤ 100 µs | 4.1 | 5.4 (ff_hot, 1 µs ramp) | startup | extracted | met |
+| supply current after start-up | ≥ 30 µA | 87.2 | 66.2 (ss_cold) | startup | extracted | met |
 
 Rows of the project, each guarding a finding of the design review
 (`doc/design_review.rst`):
 
-| row | limit | tt | worst (where) | bench | state |
-|---|---|---|---|---|---|
-| full-scale gain error, codes 0100 and 1111, 10 samples | ±1.5 % | ss_cold only | -0.40 (ss_cold sample 4) | full_scale | met |
-| output excursion with the clock stopped 1 ms | ≤ 100 mV | 12.4 | 17.0 (ff_hot) | clock_stop | met |
-| 5 mV step 150 µs after the clock restarts | 475 to 525 mV | 491.7 | 489.6 (ss_cold) | clock_stop | met |
-| supply current with en low | ≤ 1 µA | 0.21 | 0.24 (ff_hot) | enable | met |
-| gain change after en rises again | ±1 % | 0.000 | 0.000 | enable | met |
-| output common mode after start-up | ±50 mV | 9.9 | 14.5 (ff_hot) | startup | met |
-| gain over all 16 codes, network alone | ±0.1 % | 0.024 | -0.038 (ss_cold) | gain_network | met |
-| p1/p2 dead time, both directions | 50 to 150 ns | 88.4 | 76.1 (ff_hot) | clock_driver | met |
-| q duty error with 1 µs clock gaps | ±10 ns | -0.2 | -0.4 (ss_cold) | clock_driver | met |
-| unchopped offset, static phases, 10 samples | ±10 µV | -2.6 to 3.7 | tt only | offset_phases | met |
-| Gm1/Gm2 of the input stage, 10 samples | ±1 % | -0.46 to 0.28 | tt only | gm_ratio | met |
+| row | limit | tt | worst (where) | bench | netlist | state |
+|---|---|---|---|---|---|---|
+| full-scale gain error, codes 0100 and 1111, 10 samples | ±1.5 % | ss_cold only | -0.76 (ss_cold sample 5) | full_scale | extracted | met |
+| output excursion with the clock stopped 1 ms | ≤ 100 mV | 9.9 | 14.5 (ff_hot) | clock_stop | extracted | met |
+| 5 mV step 150 µs after the clock restarts | 475 to 525 mV | 491.6 | 489.6 (ss_cold) | clock_stop | extracted | met |
+| supply current with en low | ≤ 1 µA | 0.016 | 0.033 (ff_hot) | enable | extracted | met |
+| gain change after en rises again | ±1 % | 0.000 | 0.000 | enable | extracted | met |
+| output common mode after start-up | ±50 mV | 9.9 | 14.5 (ff_hot) | startup | extracted | met |
+| phase margin seen in a gain-20 step's overshoot | ≥ 55° | 74.9 | 69.0 (ff_hot) | overshoot | extracted | met |
+| common-mode margin seen in a 1 µA output step | ≥ 45° | 55.7 | 46.3 (ff_hot) | cm_step | extracted | met |
+| unchopped offset, static phases, 10 samples | ±10 µV | -4.3 to 2.0 | tt only | offset_phases | extracted | met |
+| Gm1/Gm2 of the input stage, 10 samples | ±1 % | -0.27 to 0.52 | tt only | gm_ratio | extracted | met |
+| gain over all 16 codes, network alone | ±0.1 % | 0.010 | 0.020 (ff_hot) | gain_network | schematic | met |
+| p1/p2 dead time, both directions | 50 to 150 ns | 88.4 | 76.1 (ff_hot) | clock_driver | schematic | met |
+| q duty error with 1 µs clock gaps | ±10 ns | -0.2 | -0.4 (ss_cold) | clock_driver | schematic | met |
+| bias output currents against design | ±30 % | -7.5 | -28.3 (ss_cold) | bias_outputs | schematic | met |
+| bias start-up and restart after en | ≤ 20 µs | 5.0 | 5.7 (ss_cold, 1 µs ramp) | bias_startup | schematic | met |
 
-The whole run took 34 minutes of wall time on eight cores (257 CPU minutes).
-The planted fault that removes the bias start-up
-(`tests/faults/no_startup.patch`) is run by every sign-off against
-`startup_current`. Items not yet built (the model, the input-stage layout and
-the two faults that depend on them) are listed in `signoff/pending`.
+`signoff/input_stage.toml` signs off the drawn input stage alone: DRC clean,
+LVS matched and Gm1/Gm2 of its extraction within ±1 % at the three corners
+(SIGNOFF PASS). `signoff/crossings.toml` keeps the rows that once missed at the
+crossings of supply, temperature and passives, at those corners (SIGNOFF PASS).
+The planted faults are the missing bias start-up (`tests/faults/no_startup.patch`,
+against `startup_current` and `bias_start`) and crossed chopper clocks in the
+layout script (`tests/faults/crossed_chopper_clocks.patch`, caught by LVS).
 
+The whole CI run took 56 minutes of wall time with at most four simulations
+at once on eight cores, and 219.8 CPU minutes. That is over the 180 CPU
+minutes that a two-core machine can finish within two hours, and the item is
+open in `signoff/pending` with the reasons in the design notes (Simulator
+settings for a two-core CI). The pending list also holds the model and its
+fault, and one crossing case that finds no operating point.
 
 ## Using the design
 
@@ -79,14 +95,21 @@ figures. `doc/` has the datasheet, the design review table and the design notes.
 ## Running it
 
 The project needs `signoff` (the sign-off command), ngspice 45 with the IHP
-SG13G2 kit under `PDK_ROOT`, GNU make, and Python 3 with venv. The Python
-packages (numpy, matplotlib, pytest) are installed by `make` into
-`build/venv`. scipy will join them with the behavioural model.
+SG13G2 kit under `PDK_ROOT`, KLayout (which draws the input stage and runs the
+kit's DRC deck), Magic and Netgen (extraction and LVS, run by `signoff`), GNU
+make, and Python 3 with venv. The Python packages (numpy, matplotlib, pytest)
+are installed by `make` into `build/venv`. scipy will join them with the
+behavioural model. `.ci/run` installs Debian's packages for any of these tools
+that the machine lacks.
 
 | command | what it does |
 |---|---|
-| `make` | sets up the Python packages, runs the tests, then `signoff run signoff/akarel.toml` |
-| `make test` | runs the pytest cases of the measurement code |
+| `make` | sets up the Python packages, runs the tests, then `make signoff` |
+| `make signoff` | draws and extracts the input stage, then `signoff run` on every configuration in `signoff/` (`akarel`, `crossings`, `input_stage`), at most four simulations at once |
+| `make test` | runs the pytest cases of the measurement code and the netlist tools |
+| `make layout` | draws the input stage into `build/layout/akarel_input_stage.gds` (`layout/akarel_input_stage.py`) |
+| `make extracted` | extracts the input stage with Magic (`signoff extract`) and merges its parallel fingers for the benches |
+| `make layout-png` | redraws `doc/input_stage_layout.png` from the GDS |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
 | `signoff sim signoff/akarel.toml BENCH --corner tt` | one bench at one corner while designing |
 
