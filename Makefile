@@ -48,6 +48,6 @@ doc/input_stage_layout.png: build/layout/akarel_input_stage.gds layout/plot_layo
 # Magic's extraction of the input stage, its fingers merged for the whole-amplifier benches
 extracted: build/extracted/akarel_input_stage.merged.spice
 
-build/extracted/akarel_input_stage.merged.spice: build/layout/akarel_input_stage.gds akarel/merge_fingers.py setup
+build/extracted/akarel_input_stage.merged.spice: build/layout/akarel_input_stage.gds akarel/merge_fingers.py $(VENV)/ready
 	PATH=$(BIN):$$PATH signoff extract signoff/input_stage.toml akarel_input_stage
 	$(VENV)/bin/python -m akarel.merge_fingers build/extracted/akarel_input_stage.spice $@

@@ -46,9 +46,9 @@ driver latches the phase on the clock pins, so a gap of any length, or a
 stopped clock, holds the last phase; it makes its own dead time between p1 and
 p2 (88 ns at tt, 76 ns at ff_hot, 103 ns at ss_cold) and switches q and qb in
 the middle of it. The output carries a square-wave ripple of G·Vos at the
-chopper frequency, where Vos is the raw offset of the transconductors (580 µV
+chopper frequency, where Vos is the raw offset of the transconductors (485 µV
 at 1σ over 10 samples at tt, ``offset_phases``), so a reading must be averaged
-over whole chopper periods. At gain 200 that ripple is about ±0.12 V at 1σ on
+over whole chopper periods. At gain 200 that ripple is about ±0.10 V at 1σ on
 top of the signal.
 
 With en low the bias core, the CMFB reference divider and tail, the output
