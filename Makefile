@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 
-.PHONY: all setup test signoff plots layout layout-png clean
+.PHONY: all setup test signoff plots layout layout-png edge-steps clean
 
 all: test signoff
 
@@ -33,6 +33,12 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# bench/edge_steps.inc is generated: the time points around the chopper clock edges
+edge-steps: bench/edge_steps.inc
+
+bench/edge_steps.inc: akarel/edge_steps.py
+	$(PYTHON) -m akarel.edge_steps > $@
 
 layout: build/layout/akarel_input_stage.gds
 

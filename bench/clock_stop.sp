@@ -7,6 +7,8 @@ vsup sup 0 pwl(0 0 1u {vdd})
 een ens 0 sup 0 1
 vck1p ck1p 0 pulse({vdd} 0 24.9u 10n 10n 25.19u 50u)
 vck2p ck2p 0 pulse(0 {vdd} 25.1u 10n 10n 24.79u 50u)
+* fine time steps through each edge group; the deck runs at a 250 ns largest step
+.include $ROOT/bench/edge_steps.inc
 * the clock stops low from 200 us to 1.2 ms, inside a gap
 vrun run 0 pwl(0 1 199.99u 1 200u 0 1.2m 0 1.20001m 1)
 bck1 ck1s 0 v = v(ck1p) * v(run)
@@ -17,7 +19,7 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2
-tran 20n 1.502m uic
+tran 250n 1.502m uic
 wrdata clock_stop.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end

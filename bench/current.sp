@@ -12,7 +12,7 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save vsense#branch ck1 ck2
-tran 20n 202u uic
+tran 250n 202u uic
 wrdata current.txt i(vsense) v(ck1) v(ck2)
 .endc
 .end

@@ -12,7 +12,7 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save vsense#branch outp outn inp inn ck1 ck2
-tran 20n 502u uic
+tran 250n 502u uic
 wrdata enable.txt i(vsense) v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end

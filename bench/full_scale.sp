@@ -14,7 +14,7 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2
-tran 20n 302u uic
+tran 250n 302u uic
 wrdata full_scale_0100.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 alterparam g0=1
 alterparam g1=1
@@ -22,7 +22,7 @@ alterparam g2=1
 alterparam g3=1
 alterparam vstep=12.5m
 reset
-tran 20n 302u uic
+tran 250n 302u uic
 wrdata full_scale_1111.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end

@@ -13,7 +13,7 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2 sup
-tran 20n 2.102m uic
+tran 250n 2.102m uic
 wrdata psrr.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2) v(sup)
 .endc
 .end

@@ -687,7 +687,7 @@ extracted input stage made each transient about 12 % slower, against a budget
 of 180 CPU minutes that a two-core machine can finish within two hours. The
 chopping transients cost nearly all of it, because every clock edge sets off
 the clock driver's chain of gates and each chopper period needs about 1800
-time points. Three changes were kept, and none drops a corner, a sample or a
+time points. Four changes were kept, and none drops a corner, a sample or a
 row.
 
 The records were cut to the periods that they measure. The gain bench now
@@ -716,17 +716,16 @@ against 4.031 µs, against a limit of 100 µs. CI also runs at most four
 simulations at once, because a run took up to twice as long with all eight
 cores busy.
 
-The largest step of the chopping transients stays at 20 ns. A 250 ns step
-with the KLU solver took 65 % of the CPU time on one netlist and moved no
-figure at tt by more than a tenth of its margin (largest moves: 0.03 mV of
+A plain 250 ns largest step for the chopping transients, first tried with the
+KLU solver, took 65 % of the CPU time on one netlist and moved no figure at tt
+by more than a tenth of its margin (largest moves: 0.03 mV of
 ``clock_stop_restart``, 0.027 dB of ``psrr``, 0.04° of ``cmfb_phase_margin``),
 and the first whole CI run with it (and 1 aF node shunts) took 209 CPU
-minutes on eight cores. That run
-lost 8 of its 64 chopping transients to "timestep too small", each exactly
-where ck2 starts to rise, so a run with it would not reliably pass. These
-attempts were recorded, most of them on the 8 lost runs, each run again from
-its own deck and netlist (runs stopped by hand before their end are not
-counted):
+minutes with eight simulations at once on eight cores. That run lost 8 of its
+64 chopping transients to "timestep too small", each exactly where ck2 starts
+to rise, so a run with it would not reliably pass. These attempts were
+recorded, most of them on the 8 lost runs, each run again from its own deck
+and netlist (runs stopped by hand before their end are not counted):
 
 .. list-table::
    :header-rows: 1
@@ -755,13 +754,85 @@ counted):
    * - 20 ns largest step
      - 2 of 2 tried
 
-The node that ngspice names, inp, carries no information: capacitance added
-at inp changes nothing, and the failure moves to another edge with any change
-of the netlist. The clock driver's NOR gates hold the node between their two
-series PMOS devices only by leakage while both are off, and the kit's rppd
-resistors carry a self-heating node with almost no capacitance. Either kind of
-node could let Newton accept a state from which the next edge has no
-solution, and tighter current tolerances and small shunt capacitors each
-cured some runs, but no setting cured all of them. The CPU budget is therefore
-not met, and the item stays in ``signoff/pending`` with the figure of the last
-CI run (see the README).
+The cause was then found by running the failures again with a small library
+loaded in front of ngspice (``LD_PRELOAD``) that counts the calls of ``log``
+with an argument that is not positive. The clock driver alone, at a 250 ns
+largest step with the default ``trtol``, fails the same way at its ck1 and ck2
+edges (4 of 8 clock gaps from 150 ns to 270 ns), so it served as a three-second
+case. In each failing run the kit's PSP model (``psp103.osdi``) takes the log
+of a negative number once, at the failing time point, and from then on every
+evaluation of every transistor gets NaN until ngspice gives up. The PSP code
+has no Newton limiting (``$limit``) on any branch, so a Newton iterate can
+step far outside the physical range; ngspice then starts each smaller step
+again from the last iterate, which already holds NaN, so no step is small
+enough. The node that ngspice names (inp, or ck1b in the clock driver alone)
+is only the first node of the netlist: every node is NaN. The same count was
+zero in runs that went through. In the model, switching off impact
+ionization (``swimpact=0``) or the bulk resistor network (``rbulko``,
+``rwello``, ``rjunso``, ``rjundo`` set to zero) in a copy outside the project
+took the clock driver alone from 4 failures in 8 to none, so the wild iterate
+comes through the impact-ionization current into the bulk nodes. Those copies
+were for this test only; every bench uses the kit's model as it is. Small
+capacitors on the driver's series nodes did not help (7 of 24 failed, as
+without them).
+
+The wild iterates come from steps that are long for the switching that they
+cross. ``trtol=1`` keeps the steps inside each edge short, and a short largest
+step kept the steps leading into the edges short as well, but it also cost
+2500 time points a chopper period in the 24 µs between the edge groups, where
+nothing switches. The chopping benches therefore now run at a 250 ns largest
+step, and ``bench/edge_steps.inc`` (written by ``akarel/edge_steps.py``,
+``make edge-steps``), included by ``bench/clock.inc`` and the ``clock_stop``
+deck, holds a source on its own resistor whose breakpoints fall every 20 ns
+from 0.2 µs before to 0.8 µs after each edge group of the bench clock, in
+every chopper period. Inside those windows ngspice steps as finely as with a
+20 ns largest step; between them it takes 250 ns steps. The start-up ramp and
+the input steps of the gain, full_scale, step and clock_stop benches fall
+inside a window too.
+
+The setting was checked on the 64 chopping transients of the CI run of
+commit a1f351b, each run again from its own deck and netlist with only the
+largest step and the include changed (outside CI, seven runs at once). All 64
+went through (the same decks with a plain 100 ns step lost 4: enable and gain
+at ff_hot and a full_scale sample, each where ck2 starts to rise). Their
+figures moved by at most these amounts, against a tenth of each row's
+margin at its worst sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - largest move over all samples and corners
+     - tenth of the margin
+   * - ``gain.error_pct`` (24 runs)
+     - 0.0004 %
+     - 0.07 %
+   * - ``full_scale.error_pct`` (10 runs, ss_cold)
+     - 0.0002 %
+     - 0.07 %
+   * - ``offset.vos_uv`` (10 runs, tt)
+     - 0.0016 µV
+     - 2.6 µV
+   * - ``psrr.psrr_db`` (10 runs, tt)
+     - 0.77 dB (worst sample 126.48 to 126.44 dB)
+     - 4.6 dB
+   * - ``step.out_step_mv`` (3 corners)
+     - 0.002 mV
+     - 2.5 mV
+   * - ``clock_stop.out_step_mv`` / ``stopped_dev_mv``
+     - 0.033 mV / under 0.00001 mV
+     - 1.5 mV / 8.5 mV
+   * - ``enable.idd_off_ua`` / ``recovery_pct``
+     - 0.000005 µA / 0.000002 %
+     - 0.1 µA / 0.1 %
+   * - ``current.idd_ua``
+     - none
+     - 3.3 µA
+
+On a pair of step runs at tt started together, the windows took 55 % of the
+CPU time of a 20 ns largest step (89 s against 163 s); an offset sample took
+73 % (119 s against 163 s). The machine's own speed moved by more than that
+during the day: the same clock-driver run took 3.0 s at 04:15 UTC and 5.3 s at
+05:50 UTC with nothing else running, so only runs made side by side are
+compared here, and the CI CPU time printed by ``.ci/run`` is the figure of
+record (see the README).
