@@ -12,8 +12,8 @@ at the sinks (CH4) move the offset and flicker noise of everything ahead of the
 cascodes to 20 kHz, and averaging over whole chopper periods removes them.
 
 All figures here come from the sign-off run that CI made in a fresh clone on
-2026-12-23, which the README's table also comes from, unless another run is
-named. That run simulates the input stage and its choppers as extracted from
+2026-12-23 (commit 469a155), which the README's table also comes from, unless
+another run is named. That run simulates the input stage and its choppers as extracted from
 their layout (capacitance only, parallel fingers merged) and the other blocks
 from their schematics.
 

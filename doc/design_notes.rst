@@ -831,8 +831,70 @@ margin at its worst sample:
 
 On a pair of step runs at tt started together, the windows took 55 % of the
 CPU time of a 20 ns largest step (89 s against 163 s); an offset sample took
-73 % (119 s against 163 s). The machine's own speed moved by more than that
+73 % (119 s against 163 s) and the clock_stop run at tt 51 % (148 s against
+293 s), each pair started together. The machine's own speed moved by more than that
 during the day: the same clock-driver run took 3.0 s at 04:15 UTC and 5.3 s at
 05:50 UTC with nothing else running, so only runs made side by side are
 compared here, and the CI CPU time printed by ``.ci/run`` is the figure of
 record (see the README).
+
+The CI run of commit 469a155 in a fresh clone (2026-12-23, 06:02 to 07:00
+UTC) passed, with every figure as in the run before to the README's
+precision, and printed 3455 s of wall time and 224.2 CPU minutes, against
+219.8 in the run of a1f351b. The seconds of each bench, summed over its runs
+(wall time of each run, four at once), compare the two runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - a1f351b, s
+     - 469a155, s
+     - ratio
+   * - psrr (changed)
+     - 5715
+     - 5114
+     - 0.89
+   * - gain (changed)
+     - 2165
+     - 2314
+     - 1.07
+   * - full_scale (changed)
+     - 1782
+     - 1810
+     - 1.02
+   * - offset (changed)
+     - 1404
+     - 1805
+     - 1.29
+   * - clock_stop (changed)
+     - 727
+     - 644
+     - 0.89
+   * - clock_driver (unchanged)
+     - 182
+     - 245
+     - 1.35
+   * - offset_phases (unchanged)
+     - 118
+     - 170
+     - 1.44
+   * - startup (unchanged)
+     - 101
+     - 136
+     - 1.35
+   * - noise, loop, overshoot, cm_step (unchanged)
+     - 99
+     - 165
+     - 1.67
+
+The unchanged decks ran 1.35 to 1.8 times slower than in the run before, and
+the clock-driver case above took 3.4 to 5.1 s in four runs during this CI run
+against 3.0 s at 04:15 UTC, so the machine was slower, and the changed
+benches ran at 0.89 to 1.29 of their former times on it. The budget is therefore still not shown
+met. Three settings are now recorded against it (20 ns largest step with the
+records cut, 219.8 CPU minutes; a plain 250 ns step, which lost runs; 250 ns
+with 20 ns steps through the edges, 224.2 CPU minutes on the slower machine),
+and the item stays in ``signoff/pending``. Looser ``reltol`` (3e-4 and 1e-3)
+brought back the NaN failures on the clock driver alone (2 and 10 of 24 runs),
+and ``trtol=2`` was not tried on the whole amplifier.

@@ -81,9 +81,11 @@ Plan review
        four periods; the table is corrected from measured times.
      - CPU time per bench in the design notes, and ``.ci/run`` prints its CPU
        minutes beside its wall time. The budget of 180 CPU minutes for the
-       whole run is not met with 20 ns steps, and a 250 ns step lost runs
-       (Design notes, Simulator settings for a two-core CI). Open, in
-       ``signoff/pending``.
+       whole run is not shown met: 219.8 CPU minutes with 20 ns steps, and
+       224.2 with 250 ns steps and 20 ns steps through the clock edges on a
+       machine that ran the unchanged benches 1.35 to 1.8 times slower; a
+       plain 250 ns step lost runs (Design notes, Simulator settings for a
+       two-core CI). Open, in ``signoff/pending``.
    * - R8
      - One gate per gain branch with all centres joined left half of each off
        branch in circuit (code 0010 gave 152).

@@ -22,7 +22,7 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
 ## Results
 
 All figures below come from the whole sign-off run that `.ci/run` made in a
-fresh clone on 2026-12-23 (commit a1f351b), at tt (3.3 V, 27 °C), ss_cold (ss,
+fresh clone on 2026-12-23 (commit 469a155), at tt (3.3 V, 27 °C), ss_cold (ss,
 3.0 V, -20 °C, wcs passives) and ff_hot (ff, 3.6 V, 105 °C, bcs passives).
 Rows marked "extracted" simulate the whole amplifier with the input stage and
 its choppers extracted from their layout (Magic, capacitance only, parallel
@@ -76,11 +76,14 @@ The planted faults are the missing bias start-up (`tests/faults/no_startup.patch
 against `startup_current` and `bias_start`) and crossed chopper clocks in the
 layout script (`tests/faults/crossed_chopper_clocks.patch`, caught by LVS).
 
-The whole CI run took 56 minutes of wall time with at most four simulations
-at once on eight cores, and 219.8 CPU minutes. That is over the 180 CPU
-minutes that a two-core machine can finish within two hours, and the item is
-open in `signoff/pending` with the reasons in the design notes (Simulator
-settings for a two-core CI). The pending list also holds the model and its
+The whole CI run took 3455 s of wall time with at most four simulations at
+once on eight cores, and 224.2 CPU minutes. That is over the 180 CPU minutes
+that a two-core machine can finish within two hours, and the item is open in
+`signoff/pending`. The chopping transients now step finely only through the
+clock edges, which took 51 % to 73 % of the CPU time of the former setting in
+runs made side by side, but the machine ran the unchanged benches of this run
+1.35 to 1.8 times slower than in the previous CI run, so the total did not
+fall (design notes, Simulator settings for a two-core CI). The pending list also holds the model and its
 fault, and one crossing case that finds no operating point.
 
 ## Using the design
