@@ -2,9 +2,9 @@
 
 ngspice has one largest step for a whole transient. The chopping benches run
 at a 250 ns largest step, and this source puts a breakpoint every 20 ns in the
-windows where the clock driver and the choppers switch, so that ngspice steps
-through each edge group as finely as a 20 ns largest step would. It drives
-only its own resistor. The windows follow bench/clock.inc: the edges of one
+windows where the clock driver and the choppers switch, so that ngspice
+steps through each edge group at least as finely as a 20 ns largest step
+would. It drives only its own resistor. The windows follow bench/clock.inc: the edges of one
 chopper period sit at 25 us and 50 us, each +-gap/2, and the gap may be up to
 400 ns; the dead-time delays settle within 300 ns after the later edge.
 

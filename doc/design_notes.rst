@@ -759,15 +759,18 @@ loaded in front of ngspice (``LD_PRELOAD``) that counts the calls of ``log``
 with an argument that is not positive. The clock driver alone, at a 250 ns
 largest step with the default ``trtol``, fails the same way at its ck1 and ck2
 edges (4 of 8 clock gaps from 150 ns to 270 ns), so it served as a three-second
-case. In each failing run the kit's PSP model (``psp103.osdi``) takes the log
-of a negative number once, at the failing time point, and from then on every
-evaluation of every transistor gets NaN until ngspice gives up. The PSP code
+case. In the two failing runs checked this way (the clock driver alone, and
+the step bench at tt with a 250 ns step and the default ``trtol``), the kit's
+PSP model (``psp103.osdi``) took the log of negative numbers at the failing
+time point, and from then on every evaluation of every transistor got NaN
+until ngspice gave up. The PSP code
 has no Newton limiting (``$limit``) on any branch, so a Newton iterate can
 step far outside the physical range; ngspice then starts each smaller step
 again from the last iterate, which already holds NaN, so no step is small
 enough. The node that ngspice names (inp, or ck1b in the clock driver alone)
 is only the first node of the netlist: every node is NaN. The same count was
-zero in runs that went through. In the model, switching off impact
+zero in the two runs checked that went through (the step bench at tt to
+80 µs with ``trtol=1``, at 20 ns and 250 ns largest steps). In the model, switching off impact
 ionization (``swimpact=0``) or the bulk resistor network (``rbulko``,
 ``rwello``, ``rjunso``, ``rjundo`` set to zero) in a copy outside the project
 took the clock driver alone from 4 failures in 8 to none, so the wild iterate
@@ -785,8 +788,8 @@ step, and ``bench/edge_steps.inc`` (written by ``akarel/edge_steps.py``,
 ``make edge-steps``), included by ``bench/clock.inc`` and the ``clock_stop``
 deck, holds a source on its own resistor whose breakpoints fall every 20 ns
 from 0.2 µs before to 0.8 µs after each edge group of the bench clock, in
-every chopper period. Inside those windows ngspice steps as finely as with a
-20 ns largest step; between them it takes 250 ns steps. The start-up ramp and
+every chopper period. Inside those windows ngspice steps at least as finely
+as with a 20 ns largest step; between them it takes 250 ns steps. The start-up ramp and
 the input steps of the gain, full_scale, step and clock_stop benches fall
 inside a window too.
 
