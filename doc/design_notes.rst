@@ -899,5 +899,17 @@ met. Three settings are now recorded against it (20 ns largest step with the
 records cut, 219.8 CPU minutes; a plain 250 ns step, which lost runs; 250 ns
 with 20 ns steps through the edges, 224.2 CPU minutes on the slower machine),
 and the item stays in ``signoff/pending``. Looser ``reltol`` (3e-4 and 1e-3)
-brought back the NaN failures on the clock driver alone (2 and 10 of 24 runs),
-and ``trtol=2`` was not tried on the whole amplifier.
+brought back the NaN failures on the clock driver alone (2 and 10 of 24 runs).
+
+After that CI run, ``trtol=2`` with the same windows was run on the same 64
+chopping transients outside CI (07:04 to 07:35 UTC, seven at once, the decks
+of a1f351b with only the largest step, the include and ``trtol`` changed).
+All 64 went through, and against the CI run of 469a155 their figures moved
+by at most 1.2 dB of ``psrr`` (tenth of the margin 4.6 dB), 0.0014 µV of
+offset, 0.00005 % of gain, 0.008 mV of ``clock_stop_restart`` and less
+elsewhere. Six of them were run in the same batch with ``trtol=1`` as well,
+and took 63 % to 92 % of those runs' CPU time (558 s against 719 s in all).
+It is not in the configuration yet: ``trtol`` is one option for every
+transient of the configuration, and the start-up, clock-driver, offset_phases,
+overshoot and cm_step benches, the crossings and the faults have not been run
+with it, nor has a whole CI run.
