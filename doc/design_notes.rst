@@ -909,7 +909,48 @@ by at most 1.2 dB of ``psrr`` (tenth of the margin 4.6 dB), 0.0014 µV of
 offset, 0.00005 % of gain, 0.008 mV of ``clock_stop_restart`` and less
 elsewhere. Six of them were run in the same batch with ``trtol=1`` as well,
 and took 63 % to 92 % of those runs' CPU time (558 s against 719 s in all).
-It is not in the configuration yet: ``trtol`` is one option for every
-transient of the configuration, and the start-up, clock-driver, offset_phases,
-overshoot and cm_step benches, the crossings and the faults have not been run
-with it, nor has a whole CI run.
+Because ``trtol`` is one option for every transient of the configuration,
+the other transients were then run with it too (2026-12-23, 08:30 to 08:34
+UTC, eight at once): the 43 decks of the CI run of 469a155 for the startup,
+bias_startup, bias_outputs, offset_phases, overshoot and cm_step benches and
+for both start-up faults, each run twice from its own deck and netlist, once
+as it was and once with only ``trtol=2``. The runs as they were gave the CI
+run's figures exactly. With ``trtol=2`` all 43 went through, both faults still
+failed their rows with the same figures to three digits, and the largest moves
+against a tenth of each row's margin were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - largest move over the corners and samples
+     - tenth of the margin
+   * - ``startup.time_us``
+     - 0.12 µs (ss_cold, 1 µs ramp)
+     - 9.5 µs
+   * - ``startup.idd_ua`` / ``cm_error_mv``
+     - none / none
+     - 3.6 µA / 3.5 mV
+   * - ``bias_startup.start_us``
+     - 0.17 µs (ss_cold, 1 ms ramp)
+     - 1.4 µs
+   * - ``bias_outputs.worst_error_pct``
+     - none
+     - 0.17 %
+   * - ``offset_phases.unchopped_uv``
+     - 0.0000001 µV
+     - 0.57 µV
+   * - ``overshoot.pm_equiv_deg``
+     - 0.013°
+     - 1.4°
+   * - ``cm_step.pm_equiv_deg``
+     - 0.029° (ss_cold)
+     - 1.1°
+
+These 43 decks took 493 CPU seconds with ``trtol=2`` against 558 with
+``trtol=1`` in the same batch. The clock-driver deck sets its own ``trtol=1``
+after the configuration's options; its run at tt with ``trtol=2`` in the
+configuration gave the same 64 printed figures as the CI run, so it keeps the
+finer setting. The crossings and input-stage configurations run no transient,
+so ``trtol`` moves none of their figures; they carry the same options so that
+the project has one setting. ``trtol=2`` is now in all three configurations.
