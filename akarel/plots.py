@@ -31,7 +31,7 @@ def step_plot(folder):
     bottom.plot(time, out, color="tab:red", linewidth=0.8)
     bottom.set_ylabel("v(outp, outn) (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title("5 mV bridge step at gain 100, tt, schematic")
+    top.set_title("5 mV bridge step at gain 100, tt\ninput stage extracted, other blocks schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "step_tt.png", dpi=90)
 
@@ -49,7 +49,8 @@ def loop_plot(folder):
     bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))))
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title(f"loop gain at gain 20, tt, schematic: {crossover / 1e3:.0f} kHz, {margin:.1f} deg")
+    top.set_title(f"loop gain at gain 20, tt: {crossover / 1e3:.0f} kHz, {margin:.1f} deg\n"
+                  "input stage extracted, other blocks schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "loop_tt.png", dpi=90)
 

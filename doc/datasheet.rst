@@ -12,7 +12,7 @@ at the sinks (CH4) move the offset and flicker noise of everything ahead of the
 cascodes to 20 kHz, and averaging over whole chopper periods removes them.
 
 All figures here come from the sign-off run that CI made in a fresh clone on
-2026-12-23 (commit 469a155), which the README's table also comes from, unless
+2026-12-23 (commit e03d67e), which the README's table also comes from, unless
 another run is named. That run simulates the input stage and its choppers as extracted from
 their layout (capacitance only, parallel fingers merged) and the other blocks
 from their schematics.
@@ -79,7 +79,7 @@ Characteristics
      - -0.80 to +0.15 %
      - gain
    * - supply rejection at 1 kHz, 10 samples
-     - 126 dB or more
+     - 126.5 dB or more
      - tt only
      - psrr
    * - supply rejection at 10 MHz
@@ -103,8 +103,8 @@ Characteristics
      - 0.013 to 0.033 µA
      - enable
    * - start-up after a 1 µs supply ramp
-     - 4.1 µs
-     - 4.9 to 5.4 µs
+     - 4.0 µs
+     - 5.0 to 5.4 µs
      - startup
 
 The step response and the loop gain at tt are drawn below (``make plots``,

@@ -954,3 +954,75 @@ configuration gave the same 64 printed figures as the CI run, so it keeps the
 finer setting. The crossings and input-stage configurations run no transient,
 so ``trtol`` moves none of their figures; they carry the same options so that
 the project has one setting. ``trtol=2`` is now in all three configurations.
+
+The CI run of commit e03d67e in a fresh clone (2026-12-23, 08:37 to 09:18
+UTC, ``trtol=2`` in the configuration) passed: akarel SIGNOFF OPEN with only
+``model_noise`` failing under its pending row, crossings and input_stage
+SIGNOFF PASS, both akarel faults caught. It printed 2477 s of wall time and
+161.7 CPU minutes, within the budget of 180. Against the CI run of 469a155 its
+figures moved by exactly what the runs outside CI had shown (largest: 1.21 dB
+of ``psrr``, 0.16 µs of ``bias_start``, 0.12 µs of ``startup_time``, 0.0014 µV
+of offset, 0.029° of ``cm_step_phase_margin``). The seconds of each bench,
+summed over its runs (wall time of each run, four at once), compare the two
+runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - 469a155, s
+     - e03d67e, s
+     - ratio
+   * - psrr
+     - 5113
+     - 4104
+     - 0.80
+   * - gain
+     - 2315
+     - 1645
+     - 0.71
+   * - full_scale
+     - 1809
+     - 1259
+     - 0.70
+   * - offset
+     - 1806
+     - 1053
+     - 0.58
+   * - clock_stop
+     - 643
+     - 324
+     - 0.50
+   * - enable
+     - 391
+     - 214
+     - 0.55
+   * - step
+     - 229
+     - 223
+     - 0.97
+   * - startup, offset_phases, overshoot, cm_step, both faults
+     - 622
+     - 443
+     - 0.71
+   * - clock_driver (setting unchanged)
+     - 245
+     - 183
+     - 0.75
+   * - noise, loop, cmfb, psrr_hf (no transient), current (one run)
+     - 121
+     - 140
+     - 1.16
+   * - all simulations of the three configurations
+     - 13335
+     - 9615
+     - 0.72
+
+Part of the fall is the machine's: the benches whose setting did not change
+ran at 0.48 to 1.28 of their former times, and the clock-driver case above
+took 2.8 s at 08:22 UTC, before this run, and 5.2 s at 08:56 UTC, during it. In runs side
+by side ``trtol=2`` took 63 % to 92 % of the CPU time of ``trtol=1`` on the
+chopping transients and 88 % on the other transients, so on a machine as slow
+as during the run of 469a155 the whole run would come to about 180 CPU
+minutes (an estimate from those ratios, not a run). The budget is met by the printed figure of this run, with that little
+margin on a slow day.

@@ -80,12 +80,11 @@ Plan review
      - Transient benches start from a supply ramp and measure after three to
        four periods; the table is corrected from measured times.
      - CPU time per bench in the design notes, and ``.ci/run`` prints its CPU
-       minutes beside its wall time. The budget of 180 CPU minutes for the
-       whole run is not shown met: 219.8 CPU minutes with 20 ns steps, and
-       224.2 with 250 ns steps and 20 ns steps through the clock edges on a
-       machine that ran the unchanged benches 1.35 to 1.8 times slower; a
-       plain 250 ns step lost runs (Design notes, Simulator settings for a
-       two-core CI). Open, in ``signoff/pending``.
+       minutes beside its wall time. The CI run of commit e03d67e in a fresh
+       clone took 161.7 CPU minutes against the budget of 180, with 250 ns
+       steps, 20 ns breakpoints through the clock edges and ``trtol=2``; the
+       runs before took 219.8 and 224.2, and a plain 250 ns step lost runs
+       (Design notes, Simulator settings for a two-core CI). Built.
    * - R8
      - One gate per gain branch with all centres joined left half of each off
        branch in circuit (code 0010 gave 152).

@@ -22,7 +22,7 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
 ## Results
 
 All figures below come from the whole sign-off run that `.ci/run` made in a
-fresh clone on 2026-12-23 (commit 469a155), at tt (3.3 V, 27 °C), ss_cold (ss,
+fresh clone on 2026-12-23 (commit e03d67e), at tt (3.3 V, 27 °C), ss_cold (ss,
 3.0 V, -20 °C, wcs passives) and ff_hot (ff, 3.6 V, 105 °C, bcs passives).
 Rows marked "extracted" simulate the whole amplifier with the input stage and
 its choppers extracted from their layout (Magic, capacitance only, parallel
@@ -36,7 +36,7 @@ row runs.
 | input noise at 20 kHz, gain 100, estimate from .noise | ≤ 60 nV/rtHz | 33.6 | 36.3 (ff_hot) | noise | extracted | met |
 | residual offset, 10 samples | ≤ 30 µV | 0.01 to 4.4 | 4.4 (tt sample 3) | offset | extracted | met |
 | gain error at code 100, 8 samples a corner | ±1.5 % | -0.69 to +0.14 | -0.80 (ss_cold sample 5) | gain | extracted | met |
-| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 126 to 146 | 126 (tt sample 4) | psrr | extracted | met |
+| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 126.5 to 146.1 | 126.5 (tt sample 4) | psrr | extracted | met |
 | phase margin at gain 20 | ≥ 55° | 72.6 | 66.3 (ff_hot) | loop | extracted | met |
 | supply current | ≤ 120 µA | 87.4 | tt only | current | extracted | met |
 | supply rejection at 10 MHz (stretch) | ≥ 40 dB | 74.1 | 72.0 (ss_cold) | psrr_hf | extracted | met |
@@ -44,7 +44,7 @@ row runs.
 | 5 mV step at gain 100, tt | 475 to 525 mV | 500.0 | tt only | step | extracted | met |
 | 5 mV step at gain 100, every corner | 475 to 525 mV | 500.0 | 498.6 (ff_hot) | step | extracted | met |
 | common-mode loop margin, codes 0000 and 1111 | ≥ 45° | 61.0 | 53.2 (ff_hot) | cmfb | extracted | met |
-| start-up time after the supply ramp | ≤ 100 µs | 4.1 | 5.4 (ff_hot, 1 µs ramp) | startup | extracted | met |
+| start-up time after the supply ramp | ≤ 100 µs | 4.0 | 5.4 (ff_hot, 1 µs ramp) | startup | extracted | met |
 | supply current after start-up | ≥ 30 µA | 87.2 | 66.2 (ss_cold) | startup | extracted | met |
 
 Rows of the project, each guarding a finding of the design review
@@ -66,7 +66,7 @@ Rows of the project, each guarding a finding of the design review
 | p1/p2 dead time, both directions | 50 to 150 ns | 88.4 | 76.1 (ff_hot) | clock_driver | schematic | met |
 | q duty error with 1 µs clock gaps | ±10 ns | -0.2 | -0.4 (ss_cold) | clock_driver | schematic | met |
 | bias output currents against design | ±30 % | -7.5 | -28.3 (ss_cold) | bias_outputs | schematic | met |
-| bias start-up and restart after en | ≤ 20 µs | 5.0 | 5.7 (ss_cold, 1 µs ramp) | bias_startup | schematic | met |
+| bias start-up and restart after en | ≤ 20 µs | 4.9 | 5.8 (ss_cold, 1 µs ramp) | bias_startup | schematic | met |
 
 `signoff/input_stage.toml` signs off the drawn input stage alone: DRC clean,
 LVS matched and Gm1/Gm2 of its extraction within ±1 % at the three corners
@@ -76,15 +76,16 @@ The planted faults are the missing bias start-up (`tests/faults/no_startup.patch
 against `startup_current` and `bias_start`) and crossed chopper clocks in the
 layout script (`tests/faults/crossed_chopper_clocks.patch`, caught by LVS).
 
-The whole CI run took 3455 s of wall time with at most four simulations at
-once on eight cores, and 224.2 CPU minutes. That is over the 180 CPU minutes
-that a two-core machine can finish within two hours, and the item is open in
-`signoff/pending`. The chopping transients now step finely only through the
-clock edges, which took 51 % to 73 % of the CPU time of the former setting in
-runs made side by side, but the machine ran the unchanged benches of this run
-1.35 to 1.8 times slower than in the previous CI run, so the total did not
-fall (design notes, Simulator settings for a two-core CI). The pending list also holds the model and its
-fault, and one crossing case that finds no operating point.
+The whole CI run took 2477 s of wall time with at most four simulations at
+once on eight cores, and 161.7 CPU minutes, within the 180 CPU minutes that a
+two-core machine can finish within two hours. The chopping transients step
+finely only through the clock edges, and every transient but the clock
+driver's runs with `trtol=2`; neither setting moved any figure at tt by as
+much as a tenth of its margin. The machine's own speed moves the printed figure too: benches
+whose setting did not change ran at 0.48 to 1.28 of their times in the CI run
+before (design notes, Simulator settings for a two-core CI). The pending list
+holds the model and its fault, and one crossing case that finds no operating
+point.
 
 ## Using the design
 
