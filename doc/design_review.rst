@@ -77,8 +77,10 @@ Plan review
    * - R7
      - The bench CPU table did not add up.
      - moderate
-     - Transient benches start from a supply ramp and measure after three to
-       four periods; the table is corrected from measured times.
+     - Transient benches start from a supply ramp; the step, offset, psrr
+       and gain benches measure from one chopper period after it (three to
+       four in the plan, cut once the records showed the amplifier settled in
+       its first period); the table is corrected from measured times.
      - CPU time per bench in the design notes, and ``.ci/run`` prints its CPU
        minutes beside its wall time. The CI run of commit e03d67e in a fresh
        clone took 161.7 CPU minutes against the budget of 180, with 250 ns
