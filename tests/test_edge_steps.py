@@ -28,3 +28,27 @@ def test_steps_are_20_ns_inside_the_windows_only():
     steps = [b - a for a, b in zip(times, times[1:])]
     assert sorted(set(steps)) == [20, 24_020]
     assert steps.count(24_020) == 2
+
+
+def spice_ns(text, gap_ns=200):
+    """A pulse field of the bench clocks in ns: a number with its unit, or a
+    braced sum of such numbers and gap terms."""
+    scale = {"u": 1000, "n": 1}
+    expression = re.sub(r"(\d+(?:\.\d+)?)([un])", lambda m: f"({m.group(1)} * {scale[m.group(2)]})",
+                        text.strip("{}"))
+    return eval(expression, {"__builtins__": {}}, {"gap": gap_ns})
+
+
+def test_bench_clocks_have_the_period_and_edges_the_windows_assume():
+    # every pulse source of the chopping clocks repeats with the windows'
+    # period, and each of its two edges falls inside a window of that period
+    sources = 0
+    for deck_name in ("clock.inc", "clock_stop.sp"):
+        text = (ROOT / "bench" / deck_name).read_text()
+        for fields in re.findall(r"^v\w+ \w+ 0 pulse\((.*)\)$", text, re.M):
+            delay, rise, _, width, period = (spice_ns(f) for f in re.findall(r"{[^}]*}|\S+", fields)[2:])
+            assert period == 50_000
+            for edge in (delay, delay + rise + width):
+                assert any(start <= edge % period <= end for start, end in WINDOWS_NS)
+            sources += 1
+    assert sources == 4
