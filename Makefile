@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 
-.PHONY: all setup test signoff plots layout layout-png edge-steps clean
+.PHONY: all setup test signoff plots long-records layout layout-png edge-steps clean
 
 all: test signoff
 
@@ -30,6 +30,15 @@ signoff: setup layout extracted
 
 plots: setup
 	PATH=$(BIN):$$PATH $(VENV)/bin/python -m akarel.plots
+
+# Records too long for CI run on the model, with the block parameters that the
+# model bench simulates at tt. doc/long_records.rst and .png are generated.
+MODEL_RUN := build/signoff/akarel.sim.model/spec/model/tt
+
+long-records: setup extracted
+	PATH=$(BIN):$$PATH signoff sim signoff/akarel.toml model --corner tt
+	$(VENV)/bin/python -m akarel.records $(MODEL_RUN)/model_parameters.json \
+		"signoff sim signoff/akarel.toml model --corner tt on $$(date -u +%Y-%m-%d)"
 
 clean:
 	rm -rf build

@@ -7,8 +7,10 @@ convention, half the difference of the currents into foldp and foldn, so
 Gm1, Gm2, Zt, the noise currents and the supply couplings combine directly.
 """
 
+import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -91,6 +93,38 @@ class Blocks:
         magnitude = np.exp(np.interp(np.log(frequency), log_f, np.log(np.abs(self.zt))))
         phase = np.interp(np.log(frequency), log_f, np.unwrap(np.angle(self.zt)))
         return magnitude * np.exp(1j * phase)
+
+
+# parameter files
+
+COMPLEX_FIELDS = ("zt", "supply_input", "supply_output", "supply_network", "sweep_gm1", "sweep_gm2")
+
+
+def save_blocks(blocks, path):
+    """Write the parameters as JSON, complex arrays as [real, imaginary] pairs."""
+    data = {}
+    for item in fields(blocks):
+        value = getattr(blocks, item.name)
+        if item.name in COMPLEX_FIELDS:
+            value = [[float(x.real), float(x.imag)] for x in np.asarray(value, complex)]
+        elif isinstance(value, np.ndarray):
+            value = value.tolist()
+        elif item.name == "fold_noise":
+            value = {name: vars(source) for name, source in value.items()}
+        data[item.name] = value
+    Path(path).write_text(json.dumps(data, indent=1))
+
+
+def load_blocks(path):
+    data = json.loads(Path(path).read_text())
+    for name in COMPLEX_FIELDS:
+        data[name] = np.array([complex(*pair) for pair in data[name]])
+    for name in ("transfer_input", "transfer_gm1", "transfer_gm2", "zt_frequency", "supply_frequency"):
+        data[name] = np.array(data[name])
+    for name in ("beta", "network_noise"):
+        data[name] = {int(code): value for code, value in data[name].items()}
+    data["fold_noise"] = {name: NoiseSource(**source) for name, source in data["fold_noise"].items()}
+    return Blocks(**data)
 
 
 # gain
@@ -286,11 +320,15 @@ def noise_record(blocks, code, seconds, rate, seed=1):
 
 def ripple_record(blocks, code, raw_offset, seconds, rate):
     """Output ripple (V): the square wave G Vos_raw through the closed loop's pole."""
-    time = np.arange(int(round(seconds * rate))) / rate
-    square = np.where(np.mod(time * CHOPPER_FREQUENCY, 1.0) < 0.5, 1.0, -1.0)
-    frequency = np.fft.rfftfreq(len(time), 1 / rate)
+    period = rate / CHOPPER_FREQUENCY
+    if abs(period - round(period)) > 1e-9 or round(period) % 2:
+        raise ValueError("the rate must hold an even number of samples a chopper period")
+    count = int(round(seconds * rate))
+    # whole-sample phases, so that rounding never moves an edge
+    square = np.where(np.arange(count) % round(period) < round(period) // 2, 1.0, -1.0)
+    frequency = np.fft.rfftfreq(count, 1 / rate)
     pole = 1 / (1 + 1j * frequency / closed_loop_bandwidth(blocks, code))
-    return gain(blocks, code) * raw_offset * np.fft.irfft(np.fft.rfft(square) * pole, len(time))
+    return gain(blocks, code) * raw_offset * np.fft.irfft(np.fft.rfft(square) * pole, count)
 
 
 def welch_density(record, rate, segment):

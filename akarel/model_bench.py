@@ -4,7 +4,6 @@ its noise with the whole amplifier's.
 Usage: python3 -m akarel.model_bench   (run by signoff, once a corner)
 """
 
-import json
 import math
 import os
 import re
@@ -271,9 +270,9 @@ def output_stage_blocks(front, code):
     raw = read_raw(folder / "output_noise.raw")
     frequency = raw["frequency"]
     zt = np.interp(np.log(frequency), np.log(ac["scale"]), np.abs(ac["transimpedance"]))
-    groups = {"output stage": 0, "sinks": 0}
+    groups = {"output stage": 0, "output sinks": 0}
     for name, power in device_noise(raw, "xout.").items():
-        groups["sinks" if name in CHOPPED_SINKS else "output stage"] += power / zt ** 2
+        groups["output sinks" if name in CHOPPED_SINKS else "output stage"] += power / zt ** 2
     groups["CMFB"] = sum(device_noise(raw, "xcm.").values()) / zt ** 2
     return {
         "output_common_mode": float(operating["vcm"][0]), "fold_voltage": float(operating["vfold"][0]),
@@ -325,7 +324,7 @@ def build_blocks():
         fit = (frequency >= 10) & (frequency <= 1e6)
         for name, power in source["noise"].items():
             white, flicker = fit_noise(frequency[fit], power[fit])
-            chopped = (source is front and name not in ("bias", "CH3")) or name == "sinks"
+            chopped = (source is front and name not in ("bias", "CH3")) or name == "output sinks"
             fold_noise[name] = model.NoiseSource(white, flicker, chopped)
 
     frequency = front["supply_frequency"]
@@ -354,21 +353,8 @@ def transistor_noise():
     return post.noise()["in_nv"] * 1e-9
 
 
-def save(blocks, path):
-    """Parameters for the long records, which run the model outside CI."""
-    def plain(value):
-        if isinstance(value, np.ndarray):
-            return plain(value.tolist())
-        if isinstance(value, complex):
-            return [value.real, value.imag]
-        if isinstance(value, list):
-            return [plain(item) for item in value]
-        if isinstance(value, dict):
-            return {str(key): plain(item) for key, item in value.items()}
-        if isinstance(value, model.NoiseSource):
-            return {"white": value.white, "flicker": value.flicker, "chopped": value.chopped}
-        return value
-    Path(path).write_text(json.dumps({name: plain(value) for name, value in vars(blocks).items()}, indent=1))
+def label(name):
+    return name.lower().replace(" ", "_")
 
 
 def figures(blocks, transistor):
@@ -380,7 +366,11 @@ def figures(blocks, transistor):
         "transistor_in_nv": transistor * 1e9,
     }
     for name, power in budget.items():
-        result[f"noise_{name.lower().replace(' ', '_')}_nv"] = math.sqrt(float(power)) * 1e9
+        result[f"noise_{label(name)}_nv"] = math.sqrt(float(power)) * 1e9
+    for name in ("Gm1 pair", "Gm2 pair", "recycling mirrors"):
+        source = blocks.fold_noise[name]
+        result[f"noise_{label(name)}_thermal_nv"] = math.sqrt(source.white) / blocks.gm1 * 1e9
+        result[f"noise_{label(name)}_flicker_nv"] = math.sqrt(source.flicker / NOISE_FREQUENCY) / blocks.gm1 * 1e9
     result["chopped_in_nv_1hz"] = float(model.chopped_noise(blocks, MODEL_CODE, 1.0)[0]) * 1e9
     result["gm1_us"] = blocks.gm1 * 1e6
     result["gm2_us"] = blocks.gm2 * 1e6
@@ -401,7 +391,7 @@ def main():
     try:
         blocks = build_blocks()
         transistor = transistor_noise()
-        save(blocks, Path(environment("SIGNOFF_DIR")) / "model_parameters.json")
+        model.save_blocks(blocks, Path(environment("SIGNOFF_DIR")) / "model_parameters.json")
         result = figures(blocks, transistor)
     except (MeasurementError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -15,9 +15,12 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from akarel.measure import phase_margin, read_table, tian_loop_gain  # noqa: E402
+from akarel import model  # noqa: E402
+from akarel.measure import MeasurementError, phase_margin, read_table, tian_loop_gain  # noqa: E402
 
 OUT = Path("doc")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
 def step_plot(folder):
@@ -55,10 +58,100 @@ def loop_plot(folder):
     figure.savefig(OUT / "loop_tt.png", dpi=90)
 
 
+def corner_blocks(folder):
+    return {corner: model.load_blocks(folder / "model" / corner / "model_parameters.json") for corner in CORNERS}
+
+
+def printed(path, name):
+    """A figure that a command bench printed as name = value."""
+    for line in Path(path).read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise MeasurementError(f"{path}: no figure {name}")
+
+
+def noise_plot(folder, blocks):
+    corner = blocks["tt"]
+    code = 0b0010
+    frequency = np.logspace(0, 5, 400)
+    budget = model.noise_budget(corner, code, frequency)
+    held = np.sqrt(sum(np.broadcast_to(power, frequency.shape) for power in budget.values()))
+    transistor = printed(folder / "model" / "tt" / "command.log", "transistor_in_nv")
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.loglog(frequency, held * 1e9, label="model, choppers held")
+    axis.loglog(frequency, model.chopped_noise(corner, code, frequency) * 1e9, label="model, chopping")
+    axis.plot([20e3], [transistor], "ko", label="transistors, .noise held")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_title("input-referred noise at gain 100, tt\nmodel from the block benches; input stage extracted", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "noise_tt.png", dpi=80)
+
+
+def gain_plot(blocks):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2))
+    codes = np.arange(16)
+    for corner, parameters in blocks.items():
+        left.plot(codes, [model.gain_error_pct(parameters, code) for code in codes], "o-",
+                  color=COLOURS[corner], markersize=3, label=corner)
+    left.set_xticks(codes, [model.code_name(code) for code in codes], rotation=90, fontsize=6)
+    left.set_ylabel("gain error (%)")
+    left.legend(fontsize=7)
+    for code in (0b0010, 0b0100, 0b1111):
+        vin, _, deviation = model.linearity(blocks["tt"], code, model.full_scale_input(code))
+        right.plot(vin / model.full_scale_input(code), deviation, label=f"code {model.code_name(code)}")
+    right.set_xlabel("input / full scale")
+    right.set_ylabel("deviation from end-point line (%)")
+    right.legend(fontsize=7)
+    figure.suptitle("gain over code and full-scale linearity, model from the block benches", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "gain_codes.png", dpi=80)
+
+
+def ripple_plot(blocks):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    codes = sorted(range(16), key=model.design_gain)
+    gains = [model.design_gain(code) for code in codes]
+    for corner, parameters in blocks.items():
+        ripple = [model.ripple_amplitude(parameters, code, parameters.raw_offset_sigma) for code in codes]
+        axis.plot(gains, np.array(ripple) * 1e3, "o-", color=COLOURS[corner], markersize=3,
+                  label=f"{corner}, raw offset {parameters.raw_offset_sigma * 1e6:.0f} uV")
+    axis.set_xlabel("gain")
+    axis.set_ylabel("ripple peak, differential (mV)")
+    axis.set_title("output ripple at a 1 sigma raw offset, model from the block benches", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "ripple_gain.png", dpi=80)
+
+
+def psrr_plot(folder, blocks):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner, parameters in blocks.items():
+        axis.semilogx(parameters.supply_frequency, model.psrr_held_db(parameters), "o-", color=COLOURS[corner],
+                      markersize=3, label=f"model, {corner}")
+        table = read_table(folder / "psrr_hf" / corner / "psrr_hf.txt", ["signal", "supply"])
+        measured = 20 * np.log10(abs(table["signal"][0]) / abs(table["supply"][0]))
+        axis.semilogx([10e6], [measured], "s", color=COLOURS[corner], label=f"transistors, {corner}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.set_title("input-referred supply rejection, choppers held\nmodel from the block benches; psrr_hf bench at 10 MHz",
+                   fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(OUT / "psrr.png", dpi=80)
+
+
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/akarel/spec")
     step_plot(folder)
     loop_plot(folder)
+    blocks = corner_blocks(folder)
+    noise_plot(folder, blocks)
+    gain_plot(blocks)
+    ripple_plot(blocks)
+    psrr_plot(folder, blocks)
     return 0
 
 

@@ -157,3 +157,14 @@ def test_ripple_record_swings_as_the_ripple_amplitude():
     assert peak == pytest.approx(0.01, rel=1e-3)
     assert np.max(record[len(record) // 2:]) == pytest.approx(peak, rel=0.01)
     assert np.min(record[len(record) // 2:]) == pytest.approx(-peak, rel=0.01)
+
+
+def test_parameters_survive_a_file(tmp_path):
+    corner = blocks(fold_noise={"pair": model.NoiseSource(white=1e-22, flicker=1e-18, chopped=True)},
+                    supply_input=np.array([1e-9 + 2e-9j, 3e-9j]))
+    model.save_blocks(corner, tmp_path / "parameters.json")
+    again = model.load_blocks(tmp_path / "parameters.json")
+    assert model.gain(again, CODE) == model.gain(corner, CODE)
+    assert model.input_noise(again, CODE, 20e3) == model.input_noise(corner, CODE, 20e3)
+    assert np.array_equal(again.supply_input, corner.supply_input)
+    assert again.fold_noise["pair"].chopped
