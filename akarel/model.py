@@ -59,7 +59,9 @@ class Blocks:
     beta: feedback factor of the gain network for each code 0 to 15.
     fold_noise: current-noise densities at the folding nodes (A^2/Hz) by
     source. network_noise: voltage-noise density at fbp, fbn (V^2/Hz) for each
-    code. supply_frequency: the frequencies of the supply sweep, at which
+    code. hold_output, hold_current: the differential folding-node current
+    that the output stage needs to hold each differential output, loaded by
+    the gain network. supply_frequency: the frequencies of the supply sweep, at which
     sweep_gm1 and sweep_gm2 hold the transconductances and supply_input,
     supply_output and supply_network what a volt of supply ripple does:
     a folding-node current, a differential output of the stage alone, and a
@@ -77,6 +79,8 @@ class Blocks:
     beta: dict
     fold_noise: dict
     network_noise: dict
+    hold_output: np.ndarray
+    hold_current: np.ndarray
     supply_frequency: np.ndarray
     sweep_gm1: np.ndarray
     sweep_gm2: np.ndarray
@@ -119,7 +123,8 @@ def load_blocks(path):
     data = json.loads(Path(path).read_text())
     for name in COMPLEX_FIELDS:
         data[name] = np.array([complex(*pair) for pair in data[name]])
-    for name in ("transfer_input", "transfer_gm1", "transfer_gm2", "zt_frequency", "supply_frequency"):
+    for name in ("transfer_input", "transfer_gm1", "transfer_gm2", "zt_frequency", "hold_output", "hold_current",
+                 "supply_frequency"):
         data[name] = np.array(data[name])
     for name in ("beta", "network_noise"):
         data[name] = {int(code): value for code, value in data[name].items()}
@@ -161,18 +166,21 @@ def output_for_input(blocks, code, vin):
     """Differential output for a DC differential input, with both transconductors' compression.
 
     The loop sets Gm2's folding-node current equal to Gm1's, less the small
-    current that the output stage needs: I2(beta vout) + vout/Zt0 = I1(vin).
+    current that the output stage needs to hold that output:
+    I2(beta vout) + Ihold(vout) = I1(vin). Ihold grows fast where the output
+    stage runs out of swing.
     """
     source = np.interp(vin, blocks.transfer_input, blocks.transfer_gm1)
-    zt0 = dc_transimpedance(blocks)
     beta = blocks.beta[code]
-    low, high = blocks.transfer_input[0] / beta, blocks.transfer_input[-1] / beta
+    low = max(blocks.transfer_input[0] / beta, blocks.hold_output[0])
+    high = min(blocks.transfer_input[-1] / beta, blocks.hold_output[-1])
 
     def balance(vout):
-        return np.interp(beta * vout, blocks.transfer_input, blocks.transfer_gm2) + vout / zt0 - source
+        held = np.interp(vout, blocks.hold_output, blocks.hold_current)
+        return np.interp(beta * vout, blocks.transfer_input, blocks.transfer_gm2) + held - source
 
     if balance(low) * balance(high) > 0:
-        raise ValueError(f"input {vin:g} V lies outside the transconductors' swept range")
+        raise ValueError(f"input {vin:g} V lies outside the swept range of the transconductors or the output stage")
     return brentq(balance, low, high, xtol=1e-12)
 
 

@@ -266,6 +266,11 @@ def output_stage_blocks(front, code):
     })
     operating = read_table(folder / "output_op.txt", ["vout", "vcm", "vfold"])
     sink = read_table(folder / "output_sink.txt", ["gsink"])
+    hold = read_table(folder / "output_hold.txt", ["vout", "hold"])
+    steps = np.diff(hold["vout"])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasurementError("the output stage does not follow the servo over the whole sweep")
+    order = np.argsort(hold["vout"])
     ac = read_table(folder / "output_ac.txt", ["transimpedance", "supply"])
     raw = read_raw(folder / "output_noise.raw")
     frequency = raw["frequency"]
@@ -278,6 +283,8 @@ def output_stage_blocks(front, code):
         "output_common_mode": float(operating["vcm"][0]), "fold_voltage": float(operating["vfold"][0]),
         "sink_conductance": float(sink["gsink"][0]),
         "zt_frequency": ac["scale"], "zt": ac["transimpedance"],
+        # the stage takes the current that the input stage delivers, which is -v(diff) there
+        "hold_output": hold["vout"][order], "hold_current": -hold["hold"][order],
         "supply_frequency": ac["scale"], "supply": ac["supply"],
         "noise_frequency": frequency, "noise": groups,
     }
@@ -337,6 +344,7 @@ def build_blocks():
         temperature=temperature, gm1=front["gm1"], gm2=front["gm2"],
         transfer_input=front["transfer_input"], transfer_gm1=front["transfer_gm1"], transfer_gm2=front["transfer_gm2"],
         zt_frequency=back["zt_frequency"], zt=back["zt"],
+        hold_output=back["hold_output"], hold_current=back["hold_current"],
         beta=beta, fold_noise=fold_noise, network_noise=network_noise,
         supply_frequency=frequency, sweep_gm1=front["sweep_gm1"], sweep_gm2=front["sweep_gm2"],
         supply_input=front["supply"], supply_output=output, supply_network=network["supply"],

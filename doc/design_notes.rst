@@ -245,3 +245,24 @@ its margin. The CI run of commit e03d67e (2026-12-23) passed with 2477 s of
 wall time and 161.7 CPU minutes. Part of the fall is the machine's, because
 benches whose setting did not change ran at 0.48 to 1.28 of their former
 times.
+
+Operating point of the model's output-stage deck
+------------------------------------------------
+
+The model bench simulates the output stage alone, with the input stage's
+folding-node currents as ideal sources and a slow servo holding the
+differential output. At ss_cold the operating point failed (gmin and source
+stepping both gave up and the noise run that followed did not end in 10
+minutes), and at ff_hot the outputs sat at vdd, because the deck's own default
+of 12 µA overrode the bench's folding current and the fixed part of the sinks
+took more than that. With no conductance at the folding nodes, Newton has
+nothing to hold them while the sinks and the sources disagree. The deck now
+takes the input stage as a Norton source, its current and output conductance
+at the same folding-node voltage from the input stage's own deck, with
+nodesets from the enabled tt state, and it has no defaults of its own. A weak
+servo (100 nS), which resolves the current that holds each output, again left
+ss_cold without an operating point, so the servo is strong (100 µS) for the
+operating point and the small-signal runs and is weakened only for the last
+sweep. ``signoff sim signoff/akarel.toml model --corner C`` then converges at
+tt, ss_cold and ff_hot, and the sinks carry 7.39 µA at ss_cold, as in the
+whole amplifier's operating point there.

@@ -16,6 +16,7 @@ def blocks(gm1=100e-6, gm2=100e-6, zt=1e12, beta=0.01, **changes):
         temperature=300.0, gm1=gm1, gm2=gm2,
         transfer_input=transfer, transfer_gm1=gm1 * transfer, transfer_gm2=gm2 * transfer,
         zt_frequency=frequency, zt=zt / (1 + 1j * frequency / 1.0),
+        hold_output=np.linspace(-3, 3, 61), hold_current=np.linspace(-3, 3, 61) / zt,
         beta={code: beta for code in range(16)},
         fold_noise={}, network_noise={code: 0.0 for code in range(16)},
         supply_frequency=np.array([1e3, 10e6]), sweep_gm1=np.array([gm1, gm1]) + 0j, sweep_gm2=np.array([gm2, gm2]) + 0j,
@@ -168,3 +169,15 @@ def test_parameters_survive_a_file(tmp_path):
     assert model.input_noise(again, CODE, 20e3) == model.input_noise(corner, CODE, 20e3)
     assert np.array_equal(again.supply_input, corner.supply_input)
     assert again.fold_noise["pair"].chopped
+
+
+def test_output_stage_hold_current_takes_its_share():
+    # the stage needs vout/99 Mohm, so the output is 99 times 5 mV, not 100
+    corner = blocks(zt=99e6)
+    assert model.output_for_input(corner, CODE, 5e-3) == pytest.approx(0.495, rel=1e-4)
+    # a stage that needs four times the current above 1 V bends the output down there
+    output = np.linspace(-3, 3, 601)
+    needed = output / 99e6 * np.where(np.abs(output) > 1, 4, 1)
+    bent = blocks(zt=99e6, hold_output=output, hold_current=needed)
+    assert model.output_for_input(bent, CODE, 2e-3) == pytest.approx(0.198, rel=1e-3)
+    assert model.output_for_input(bent, CODE, 12e-3) == pytest.approx(1.2e-6 / (1e-6 + 4 / 99e6), rel=1e-3)

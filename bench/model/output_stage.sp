@@ -26,10 +26,11 @@ rfn foldn nfold {1/gfold} noisy=0
 * the signal between them
 iin foldn foldp dc 0 ac 0
 
-* DC servo for the differential output, open above a microhertz
+* DC servo that holds the differential output at vset, open above a microhertz
 * The stage alone has no differential feedback, so without it the outputs
 * would sit at a rail. Its resistor is noiseless.
-elp servo 0 outp outn 1
+vset set 0 0
+elp servo set outp outn 1
 rlp servo slow 1g noisy=0
 clp slow 0 1
 gfb foldn foldp slow 0 100u
@@ -72,5 +73,16 @@ noise v(outp, outn) iin dec 5 10 10meg 1
 setplot previous
 set filetype=ascii
 write output_noise.raw
+
+* the current that holds each differential output, up to past full scale
+* This sweep comes last, because an analysis after it would start its
+* operating point from the sweep's last output. The servo is weakened for
+* it, so that the current it feeds, 100 nS times v(slow), is a
+* well-resolved voltage; the operating point needs the strong one.
+alter gfb gain = 100n
+dc vset -2.6 2.6 0.1
+let hold = 100n * v(slow)
+let vout = v(outp) - v(outn)
+wrdata output_hold.txt vout hold
 .endc
 .end
