@@ -38,7 +38,7 @@ MODEL_RUN := build/signoff/akarel.sim.model/spec/model/tt
 long-records: setup extracted
 	PATH=$(BIN):$$PATH signoff sim signoff/akarel.toml model --corner tt
 	$(VENV)/bin/python -m akarel.records $(MODEL_RUN)/model_parameters.json \
-		"signoff sim signoff/akarel.toml model --corner tt on $$(date -u +%Y-%m-%d)"
+		"signoff sim signoff/akarel.toml model --corner tt"
 
 clean:
 	rm -rf build

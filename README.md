@@ -94,17 +94,21 @@ The pins, operation and main curves are in the datasheet (`doc/datasheet.rst`).
 The circuits are hand-written SPICE in `circuit/`, one block a file, with
 `circuit/akarel_cfia.sp` as the top level. The testbenches are plain ngspice
 decks in `bench/`, and `akarel/` holds the Python that turns their records into
-figures. `doc/` has the datasheet, the design review table and the design notes.
+figures. The behavioural model is `akarel/model.py`. Its bench
+(`akarel/model_bench.py`, with its block decks in `bench/model/`) simulates the
+input stage, the output stage and the gain network alone at each corner, fits
+the model's parameters and compares the model's noise with the whole
+amplifier's. `doc/` has the datasheet, the design review table and the design
+notes.
 
 ## Running it
 
 The project needs `signoff` (the sign-off command), ngspice 45 with the IHP
 SG13G2 kit under `PDK_ROOT`, KLayout (which draws the input stage and runs the
 kit's DRC deck), Magic and Netgen (extraction and LVS, run by `signoff`), GNU
-make, and Python 3 with venv. The Python packages (numpy, matplotlib, pytest)
-are installed by `make` into `build/venv`. scipy will join them with the
-behavioural model. `.ci/run` installs Debian's packages for any of these tools
-that the machine lacks.
+make, and Python 3 with venv. The Python packages (numpy, scipy, matplotlib,
+pytest) are installed by `make` into `build/venv`. `.ci/run` installs Debian's
+packages for any of these tools that the machine lacks.
 
 | command | what it does |
 |---|---|
@@ -115,6 +119,7 @@ that the machine lacks.
 | `make extracted` | extracts the input stage with Magic (`signoff extract`) and merges its parallel fingers for the benches |
 | `make layout-png` | redraws `doc/input_stage_layout.png` from the GDS |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
+| `make long-records` | runs the model bench at tt, then the records too long for CI on the model (`akarel/records.py`): linearity at every code, a minute of chopped noise with the ripple, and its one-second drift; writes `doc/long_records.rst` and `doc/long_records.png` |
 | `signoff sim signoff/akarel.toml BENCH --corner tt` | one bench at one corner while designing |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
