@@ -404,12 +404,7 @@ def main():
     except (MeasurementError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.print_figures("model", result)
 
 
 if __name__ == "__main__":

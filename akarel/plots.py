@@ -58,6 +58,13 @@ def loop_plot(folder):
     figure.savefig(OUT / "loop_tt.png", dpi=90)
 
 
+def finish(figure, axis, title, name):
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=80)
+
+
 def corner_blocks(folder):
     return {corner: model.load_blocks(folder / "model" / corner / "model_parameters.json") for corner in CORNERS}
 
@@ -84,10 +91,8 @@ def noise_plot(folder, blocks):
     axis.plot([20e3], [transistor], "ko", label="transistors, .noise held")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
-    axis.set_title("input-referred noise at gain 100, tt\nmodel from the block benches; input stage extracted", fontsize=9)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "noise_tt.png", dpi=80)
+    finish(figure, axis, "input-referred noise at gain 100, tt\nmodel from the block benches; input stage extracted",
+           "noise_tt.png")
 
 
 def gain_plot(blocks):
@@ -120,10 +125,7 @@ def ripple_plot(blocks):
                   label=f"{corner}, raw offset {parameters.raw_offset_sigma * 1e6:.0f} uV")
     axis.set_xlabel("gain")
     axis.set_ylabel("ripple peak, differential (mV)")
-    axis.set_title("output ripple at a 1 sigma raw offset, model from the block benches", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "ripple_gain.png", dpi=80)
+    finish(figure, axis, "output ripple at a 1 sigma raw offset, model from the block benches", "ripple_gain.png")
 
 
 def psrr_plot(folder, blocks):
@@ -136,11 +138,8 @@ def psrr_plot(folder, blocks):
         axis.semilogx([10e6], [measured], "s", color=COLOURS[corner], label=f"transistors, {corner}")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("supply rejection (dB)")
-    axis.set_title("input-referred supply rejection, choppers held\nmodel from the block benches; psrr_hf bench at 10 MHz",
-                   fontsize=9)
-    axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(OUT / "psrr.png", dpi=80)
+    finish(figure, axis, "input-referred supply rejection, choppers held\n"
+           "model from the block benches; psrr_hf bench at 10 MHz", "psrr.png")
 
 
 def main(argv):

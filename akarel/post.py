@@ -265,10 +265,16 @@ def main(argv):
     except MeasurementError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
+    return print_figures(argv[1], figures)
+
+
+def print_figures(bench, figures):
+    """Print each figure as signoff reads it; a figure that is not finite fails the run."""
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"{argv[1]}: {name} is not finite", file=sys.stderr)
+            print(f"{bench}: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
