@@ -24,7 +24,38 @@ iprn 0 outn dc 0 ac 0
 * operating point from the enabled phase 1 state
 * With no guess for the bias core and the phase latches, gmin and source
 * stepping fail at ff_hot and ngspice falls back to a transient operating
-* point, which can leave either in a wrong state.
+* point, which can leave either in a wrong state. The analog blocks get
+* guesses too, because Newton from a poor start can reach iterates where the
+* kit's PSP model returns NaN, and then every fallback fails as well (ff_cold
+* with the KLU solver). The values are tt's, kept as offsets from vdd, vdd/2
+* or ground, and lie within 0.35 V of the solution at the ten corners of the
+* main and crossings configurations.
+
+* bias core and start-up detector
 .nodeset v(xbias.ngate)=0.55 v(xbias.pgate)={vdd-0.9} v(xbias.det)={vdd} v(xbias.nsu)={vdd}
+
+* clock driver in phase 1
+* The series nodes between two off devices float, so they get no guess.
 .nodeset v(xclk.req1)={vdd} v(xclk.req2)=0 v(xclk.ph1)={vdd} v(xclk.ph2)=0
 .nodeset v(xclk.on1)={vdd} v(xclk.on2)=0 v(xclk.rst)=0 v(xclk.set)={vdd} v(xclk.qn)={vdd} v(xclk.qbn)=0
+.nodeset v(xclk.ck1b)=0 v(xclk.ck2b)={vdd}
+.nodeset v(xclk.on1b)=0 v(xclk.on1s)=0 v(xclk.on1r)={vdd} v(xclk.on2b)={vdd} v(xclk.on2s)={vdd} v(xclk.on2r)=0
+.nodeset v(xclk.qb1)=0 v(xclk.qs)=0 v(xclk.qr)={vdd}
+.nodeset v(xclk.p1inv)=0 v(xclk.p1rc)=0 v(xclk.p1dly)={vdd} v(xclk.p2inv)={vdd} v(xclk.p2rc)={vdd} v(xclk.p2dly)=0
+.nodeset v(xclk.qinv)=0 v(xclk.qrc)=0 v(xclk.qdly)={vdd} v(xclk.qbinv)={vdd} v(xclk.qbrc)={vdd} v(xclk.qbdly)=0
+.nodeset v(p1)={vdd} v(p1b)=0 v(p2)=0 v(p2b)={vdd} v(q)={vdd} v(qb)=0
+
+* output stage
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(foldp)={vdd-0.34} v(foldn)={vdd-0.34}
+.nodeset v(xout.ap)={vdd-0.7} v(xout.an)={vdd-0.7} v(xout.bp)=0.67 v(xout.bn)=0.67
+.nodeset v(xout.csp)=0.37 v(xout.csn)=0.37 v(xout.sl)=0.37 v(xout.sr)=0.37
+.nodeset v(xout.nsink)=0.7 v(xout.pcasc)={vdd-1.3} v(xout.pcr)={vdd-0.82}
+.nodeset v(xout.rpo)={vdd-0.69} v(xout.rno)=0.67 v(xout.vabp)={vdd-1.8} v(xout.vabn)=1.55 v(xout.enb)=0
+
+* CMFB
+.nodeset v(cm)={vdd/2} v(vcmfb)=0.7 v(xcm.ref)={vdd/2} v(xcm.rb)=0 v(xcm.pb)={vdd-0.9} v(xcm.tail)={vdd-0.65} v(xcm.dump)=0.7
+
+* gain network
+.nodeset v(netp)={vdd/2} v(netn)={vdd/2} v(fbp)={vdd/2} v(fbn)={vdd/2} v(xnet.bsp)={vdd/2} v(xnet.bsn)={vdd/2}
+.nodeset v(xnet.s0p)={vdd/2} v(xnet.s0n)={vdd/2} v(xnet.s1p)={vdd/2} v(xnet.s1n)={vdd/2}
+.nodeset v(xnet.s2p)={vdd/2} v(xnet.s2n)={vdd/2} v(xnet.s3p)={vdd/2} v(xnet.s3n)={vdd/2}

@@ -266,3 +266,32 @@ operating point and the small-signal runs and is weakened only for the last
 sweep. ``signoff sim signoff/akarel.toml model --corner C`` then converges at
 tt, ss_cold and ff_hot, and the sinks carry 7.39 µA at ss_cold, as in the
 whole amplifier's operating point there.
+
+Common-mode loop at ff_cold
+---------------------------
+
+The ``cmfb`` deck found no operating point at ff_cold (ff, 3.6 V, -20 °C, bcs)
+on an earlier netlist, where gmin and source stepping failed and the
+transient fallback did not end. The probed top level had guesses only for the
+bias core and the phase latches, so Newton started the output stage, the CMFB
+and the gain network from nothing and could reach iterates where the kit's
+PSP model returns NaN. ``bench/probed_top.inc`` and ``bench/held_op.inc`` now
+set every block's nodes from the enabled phase 1 state, as offsets from vdd,
+vdd/2 or ground. ``signoff sim signoff/akarel.toml BENCH --corner C``
+(2026-12-23) gives the same loop, cmfb, noise and psrr_hf figures as the CI
+run of e03d67e at the three corners, and ``signoff sim
+signoff/crossings.toml`` reads 58.3° from the probes and 52.4° from the
+common-mode step at ff_cold. Both are rows of the crossings configuration.
+
+Common-mode step margin at ff_hot
+---------------------------------
+
+``cm_step_phase_margin`` reads 46.3° at ff_hot against 53.2° from the cmfb
+probes. The step also carries the output node's own pole, so it reads a few
+degrees under the probes at every corner, and the bcs capacitors (the 2 pF
+feed-forward and the compensation capacitors) take more of it with fast, hot
+devices: 2.2° at tt (55.7° against 53.5° at tt_bcs) and 5.2° at 105 °C (51.5°
+at ff_hot_wcs against 46.3° at ff_hot), from ``signoff sim
+signoff/crossings.toml cm_step --corner C`` and the CI run of e03d67e. The
+row is met, so the design is left as it is.
+

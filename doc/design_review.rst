@@ -117,7 +117,10 @@ Plan review
        two-pole margin (project row ``cm_step_phase_margin``, at least 45°).
        In the same run it reads 55.7°, 57.8° and 46.3° at tt, ss_cold and ff_hot, against
        61.0°, 63.1° and 53.2° from the probes; the step response reads a few
-       degrees low because it also carries the output node's own pole. Built.
+       degrees low because it also carries the output node's own pole. At the
+       ff_cold crossing (3.6 V, -20 °C, bcs), rows of the crossings
+       configuration, the probes read 58.3° and the step 52.4° (Design notes,
+       Common-mode loop at ff_cold). Built.
    * - R11
      - The bench's series source moves the input by half its value.
      - moderate
