@@ -197,10 +197,9 @@ against 41.0 dB as drawn. Routed symmetrically (to 0.1 fF) the row reads
 the mirrors at 3.0 V, so Gm1 fell to 39 µS at ss_hot. At vdd - 0.4 V it reads
 145 µS at tt.
 
-Still open, ``cmfb`` at ff_cold (not a CI corner) has found no operating point
-since the symmetric routing, merged fingers and 1 aF node shunts (60.1°
-before), while ``loop`` and ``psrr_hf`` converge there (70.1° and 76.9 dB).
-The case is in ``signoff/pending``.
+``cmfb`` at ff_cold (not a CI corner) then found no operating point (60.1°
+before), while ``loop`` and ``psrr_hf`` converged there (70.1° and 76.9 dB).
+It is closed under "Common-mode loop at ff_cold".
 
 Operating point of the small-signal benches
 -------------------------------------------
@@ -270,28 +269,36 @@ whole amplifier's operating point there.
 Common-mode loop at ff_cold
 ---------------------------
 
-The ``cmfb`` deck found no operating point at ff_cold (ff, 3.6 V, -20 °C, bcs)
-on an earlier netlist, where gmin and source stepping failed and the
-transient fallback did not end. The probed top level had guesses only for the
-bias core and the phase latches, so Newton started the output stage, the CMFB
-and the gain network from nothing and could reach iterates where the kit's
-PSP model returns NaN. ``bench/probed_top.inc`` and ``bench/held_op.inc`` now
-set every block's nodes from the enabled phase 1 state, as offsets from vdd,
-vdd/2 or ground. ``signoff sim signoff/akarel.toml BENCH --corner C``
-(2026-12-23) gives the same loop, cmfb, noise and psrr_hf figures as the CI
-run of e03d67e at the three corners, and ``signoff sim
-signoff/crossings.toml`` reads 58.3° from the probes and 52.4° from the
-common-mode step at ff_cold. Both are rows of the crossings configuration.
+``cmfb`` found no operating point at ff_cold (ff, 3.6 V, -20 °C, bcs) while
+the options held the KLU solver and 1 aF node shunts. Gmin and source stepping
+failed, and the transient fallback ended on NaN from the kit's PSP model at a
+wild Newton iterate, because only the bias core and the phase latches had
+guesses. With today's Sparse solver and no shunts the deck converges there
+anyway. ``bench/probed_top.inc`` and ``bench/held_op.inc`` now guess every
+block's nodes from the enabled phase 1 state (tt values as offsets from vdd,
+vdd/2 or ground, within 0.35 V of the solution at the ten corners of both
+configurations), and with them even a copy with KLU and the shunts converges
+at all ten. ``loop``, ``cmfb``, ``noise`` and ``psrr_hf`` read the same
+figures as the CI run of e03d67e at tt, ss_cold and ff_hot (``signoff sim
+signoff/akarel.toml BENCH --corner C``, 2026-12-23), and at ff_cold the probes
+read 58.3° and ``cm_step`` 52.4° (``signoff sim signoff/crossings.toml``).
+Both are rows of the crossings configuration at ff_cold.
 
 Common-mode step margin at ff_hot
 ---------------------------------
 
 ``cm_step_phase_margin`` reads 46.3° at ff_hot against 53.2° from the cmfb
-probes. The step also carries the output node's own pole, so it reads a few
-degrees under the probes at every corner, and the bcs capacitors (the 2 pF
-feed-forward and the compensation capacitors) take more of it with fast, hot
-devices: 2.2° at tt (55.7° against 53.5° at tt_bcs) and 5.2° at 105 °C (51.5°
-at ff_hot_wcs against 46.3° at ff_hot), from ``signoff sim
-signoff/crossings.toml cm_step --corner C`` and the CI run of e03d67e. The
-row is met, so the design is left as it is.
-
+probes, and 51.5° to 57.8° at the other corners and crossings. At ff and
+105 °C the output devices need only 0.58 V of gate drive, so both output
+cascodes fall into triode (PMOS 0.16 V against a Vdsat of 0.22 V, NMOS
+0.13 V against 0.22 V). The output node's common-mode impedance at 400 kHz
+then rises from about 520 Ω to 3.8 kΩ, which costs about 6° of CMFB margin
+and lifts the step's peak from 0.6 mV to 2.6 mV (ff_hot_low 46.7°,
+ff_hot_wcs 51.5°). The same low output-stage gain shows in the model, whose
+DC transimpedance is 1.6·10⁸ Ω at ff_hot against 2·10¹⁰ Ω at tt. Cascode bias
+resistors xrcn and xrcp of 350 µm in place of 500 µm, tried in a copy, gave
+59.5° and 53.5° at ff_hot, but leave the sinks 0.32 V against their 0.21 V
+Vdsat, which the unchopped offset needs, and offset and gain were not run with
+samples on it, so the design is unchanged and the item is on the pending list.
+Runs: ``signoff sim signoff/akarel.toml cm_step --corner ff_hot`` and ``cmfb``
+and ``cm_step`` at the crossings, 2026-12-23.

@@ -120,7 +120,9 @@ Plan review
        degrees low because it also carries the output node's own pole. At the
        ff_cold crossing (3.6 V, -20 °C, bcs), rows of the crossings
        configuration, the probes read 58.3° and the step 52.4° (Design notes,
-       Common-mode loop at ff_cold). Built.
+       Common-mode loop at ff_cold). The step's lower figure at ff_hot comes
+       from the output cascodes running in triode there (Design notes,
+       Common-mode step margin at ff_hot). Built.
    * - R11
      - The bench's series source moves the input by half its value.
      - moderate
