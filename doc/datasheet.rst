@@ -11,11 +11,15 @@ tail match. Choppers at both inputs (CH1, CH2), at the folding nodes (CH3) and
 at the sinks (CH4) move the offset and flicker noise of everything ahead of the
 cascodes to 20 kHz, and averaging over whole chopper periods removes them.
 
-All figures here come from the sign-off run that CI made in a fresh clone on
-2026-12-23 (commit e03d67e), which the README's table also comes from, unless
-another run is named. That run simulates the input stage and its choppers as extracted from
-their layout (capacitance only, parallel fingers merged) and the other blocks
-from their schematics.
+Each figure below says where it comes from. "Extracted" figures simulate the
+whole amplifier with the input stage and its choppers extracted from their
+layout (Magic, capacitance only, parallel fingers merged) and the other blocks
+from their schematics. "Schematic" figures run one block's bench on its
+schematic alone. "Model" figures come from the behavioural model, whose
+parameters the model bench simulates at the same corner. Unless another run
+is named, every figure comes from the sign-off run that CI made in a fresh
+clone on 2026-12-23 (commit 154d19a), which the README's tables also come
+from.
 
 Pins
 ----
@@ -43,80 +47,389 @@ Operation
 
 The bench clock is 20 kHz with the two phases separated by gaps. The clock
 driver latches the phase on the clock pins, so a gap of any length, or a
-stopped clock, holds the last phase; it makes its own dead time between p1 and
-p2 (88 ns at tt, 76 ns at ff_hot, 103 ns at ss_cold) and switches q and qb in
-the middle of it. The output carries a square-wave ripple of G·Vos at the
-chopper frequency, where Vos is the raw offset of the transconductors (485 µV
-at 1σ over 10 samples at tt, ``offset_phases``), so a reading must be averaged
-over whole chopper periods. At gain 200 that ripple is about ±0.10 V at 1σ on
-top of the signal.
+stopped clock, holds the last phase. It makes its own dead time between p1 and
+p2 (88 ns at tt, 103 ns at ss_cold, 76 ns at ff_hot) and switches q and qb
+in the middle of it.
+
+The output carries a square-wave ripple of G·Vos at the chopper frequency,
+where Vos is the raw offset of the transconductors, so a reading must be
+averaged over whole chopper periods. The raw offset has a standard deviation
+of 485 µV over the 10 samples of ``offset_phases`` at tt (extracted), and the
+model puts its 1σ at 476 µV to 480 µV over the corners from the kit's mismatch
+figures. At gain 200 the model's ripple is 95 mV peak at that 1σ offset, on top of the ±2 V full-scale signal
+(``ripple_gain.png`` below). What is left after averaging is the part of the
+offset that the choppers cannot modulate, made by the cascodes after CH3 and
+CH4 (-4.3 µV to 2.0 µV over 10 samples at tt from ``offset_phases``, 2.3 µV to
+2.7 µV at 1σ from the model), which is why the residual offset does not
+follow the raw offset from one part to the next.
 
 With en low the bias core, the CMFB reference divider and tail, the output
-gates and the clock inputs are switched off, and the amplifier draws 0.016 µA
-at tt (``enable``). When en rises, the bias restarts through its start-up
-circuit in about 5 µs.
+gates and the clock inputs are switched off, and the amplifier draws
+0.016 µA at tt (``enable``). When en rises, the bias restarts through its
+start-up circuit in about 5 µs.
 
 Characteristics
 ---------------
+
+Empty cells are corners that the row does not run. The offset, unchopped
+offset, Gm1/Gm2 and 1 kHz supply-rejection rows sample mismatch at tt only,
+and the full-scale row runs at ss_cold, where the outputs have the least
+headroom.
+tt is 3.3 V and 27 °C, ss_cold is ss at 3.0 V and -20 °C with wcs passives,
+and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
      - tt
-     - range over corners
+     - ss_cold
+     - ff_hot
+     - source
      - bench
    * - input noise at 20 kHz, gain 100 (estimate, choppers held)
      - 33.6 nV/rtHz
-     - 32.4 to 36.3
+     - 32.4
+     - 36.3
+     - extracted
      - noise
+   * - the same from the model
+     - 33.6 nV/rtHz
+     - 32.3
+     - 36.3
+     - model
+     - model
+   * - model against transistors (limit ±1.5 dB)
+     - -0.01 dB
+     - -0.02
+     - +0.00
+     - model, extracted
+     - model
    * - residual offset, 10 samples
      - 0.01 to 4.4 µV
-     - tt only
+     -
+     -
+     - extracted
      - offset
-   * - gain error at code 100, 8 samples a corner
+   * - unchopped offset, static phases, 10 samples
+     - -4.3 to 2.0 µV
+     -
+     -
+     - extracted
+     - offset_phases
+   * - unchopped offset, 1σ
+     - 2.3 µV
+     - 2.6
+     - 2.7
+     - model
+     - model
+   * - raw transconductor offset, 1σ
+     - 477 µV
+     - 480
+     - 475
+     - model
+     - model
+   * - gain error at code 0010, 8 samples a corner
      - -0.69 to +0.14 %
-     - -0.80 to +0.15 %
+     - -0.80 to +0.15
+     - -0.76 to -0.13
+     - extracted
      - gain
-   * - supply rejection at 1 kHz, 10 samples
-     - 126.5 dB or more
-     - tt only
+   * - gain error at code 0010, no mismatch
+     - +0.005 %
+     - -0.016
+     - -0.38
+     - model
+     - model
+   * - full-scale gain error, codes 0100 and 1111, 10 samples
+     -
+     - -0.76 to +0.27 %
+     -
+     - extracted
+     - full_scale
+   * - Gm1/Gm2 less 1, 10 samples
+     - -0.27 to +0.52 %
+     -
+     -
+     - extracted
+     - gm_ratio
+   * - gain network alone, worst of 16 codes
+     - +0.010 %
+     - -0.015
+     - +0.020
+     - schematic
+     - gain_network
+   * - DC loop gain at gain 100
+     - 90 dB
+     - 88
+     - 48
+     - model
+     - model
+   * - supply rejection at 1 kHz, chopping, 10 samples
+     - 126.5 to 146.1 dB
+     -
+     -
+     - extracted
      - psrr
-   * - supply rejection at 10 MHz
+   * - supply rejection at 10 MHz, choppers held
      - 74.1 dB
-     - 72.0 to 74.1
+     - 71.9
+     - 74.0
+     - extracted
      - psrr_hf
+   * - the same from the model
+     - 69.4 dB
+     - 68.0
+     - 71.1
+     - model
+     - model
    * - loop crossover and phase margin at gain 20
      - 465 kHz, 72.6°
-     - 66.3° to 74.9°
+     - 74.9°
+     - 66.3°
+     - extracted
      - loop
+   * - phase margin seen in a gain-20 step
+     - 74.9°
+     - 76.1°
+     - 69.0°
+     - extracted
+     - overshoot
    * - common-mode loop phase margin
      - 61.0°
-     - 53.2° to 63.1°
+     - 63.1°
+     - 53.2°
+     - extracted
      - cmfb
+   * - common-mode margin seen in a 1 µA output step
+     - 55.7°
+     - 57.8°
+     - 46.3°
+     - extracted
+     - cm_step
+   * - 5 mV bridge step at gain 100
+     - 500.0 mV
+     - 499.9
+     - 498.6
+     - extracted
+     - step
    * - supply current, enabled
      - 87.4 µA
-     - 66 to 122 µA
+     - 66.2
+     - 122.1
+     - extracted
      - current, startup
    * - supply current, en low
      - 0.016 µA
-     - 0.013 to 0.033 µA
+     - 0.013
+     - 0.033
+     - extracted
      - enable
    * - start-up after a 1 µs supply ramp
      - 4.0 µs
-     - 5.0 to 5.4 µs
+     - 5.0
+     - 5.4
+     - extracted
      - startup
+   * - output common mode against vdd/2 after start-up
+     - 9.9 mV
+     - 7.4
+     - 14.5
+     - extracted
+     - startup
+   * - output excursion with the clock stopped 1 ms
+     - 9.9 mV
+     - 7.4
+     - 14.5
+     - extracted
+     - clock_stop
+   * - bias output currents against design
+     - -7.5 %
+     - -28.3
+     - +28.1
+     - schematic
+     - bias_outputs
+   * - p1/p2 dead time
+     - 88.4 ns
+     - 103.4
+     - 76.1
+     - schematic
+     - clock_driver
 
-The step response and the loop gain at tt are drawn below (``make plots``,
-``akarel/plots.py``, from the records of the same run).
+The step response and the loop gain at tt, from the records of the same run
+(``make plots``):
 
 .. image:: step_tt.png
 
 .. image:: loop_tt.png
 
-The noise is an estimate: ngspice has no periodic noise analysis, so the noise
-bench holds the choppers in phase 1 and runs ``.noise``. The model that will
-give linearity and long spectra is not built yet.
+Behavioural model
+-----------------
+
+``akarel/model.py`` describes the amplifier by what happens at the folding
+nodes. Gm1 and Gm2 deliver their currents there, the output stage turns the
+difference into the output through its transimpedance Zt, and the gain
+network feeds a share β of the output back to Gm2. Every parameter comes from
+a block simulated alone at the same corner by the model bench
+(``akarel/model_bench.py``, decks in ``bench/model/``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block deck
+     - what it gives the model
+   * - input stage with its bias, extracted, choppers held, folding nodes held
+       0.4 V under vdd
+     - Gm1 and Gm2, their DC transfer over ±40 mV, the folding-node current
+       noise of each device group (white and flicker fitted from 10 Hz to
+       1 MHz), the supply coupling from 1 kHz to 10 MHz, the folding-node
+       conductance, and each pair and mirror device's gm for the raw offset
+   * - output stage with its bias, the CMFB and the gain network as its load,
+       the input stage as a Norton source
+     - Zt from 1 Hz to 100 MHz, the current that holds each differential
+       output up to ±2.6 V, the supply coupling, the current noise of the
+       cascodes, class-AB stage and sinks referred to the folding nodes, and
+       the sinks' output conductance
+   * - gain network alone, outputs driven
+     - β for all 16 codes, with the gates' on-resistance in it, the thermal
+       noise at Gm2's gates, and the supply coupling
+
+The equations are the usual ones for a current-feedback amplifier. The gain is
+(Gm1/Gm2)/β reduced by the DC loop gain T = β·Gm2·Zt, and the DC transfer
+solves I2(β·vout) + Ihold(vout) = I1(vin), so the transconductors'
+compression and the output stage's swing give the full-scale linearity. The
+held-phase input noise is the bridge's 4kT·10 kΩ, each folding-node source
+divided by Gm1², and the network's noise times (Gm2/Gm1)². With the choppers
+running, sources ahead of CH3 (and the sinks, behind CH4) are multiplied by a
+square wave, whose odd harmonics carry 4/(πk)² of the power each way, so
+their flicker moves to 20 kHz and its odd harmonics. The raw offset is the
+Pelgrom sum over the pair halves and the recycling mirrors, each weighted by
+the current that it steers into a folding node (the kit's σ(Vth)·√(WL) of
+7 mV·µm for sg13_hv_nmos and 4.5 mV·µm for sg13_hv_pmos). The ripple is the
+square wave G·Vos through the closed loop's pole, so its peak is
+G·Vos·tanh(T/(4τ)). The residual offset is the unchopped part that the
+cascodes' mismatch leaves through the folding-node and sink conductances.
+
+The model bench runs in CI at every corner and also simulates the noise
+bench's own deck on the whole amplifier, so that the ``model_noise`` row
+compares the two from one run.
+
+Noise
+-----
+
+The noise is an estimate: ngspice has no periodic noise analysis, so the
+noise bench holds the choppers in phase 1 and runs ``.noise`` on the whole
+amplifier. The model builds the same figure from the blocks alone, and the
+two agree within 0.03 dB at the three corners (``model_noise`` row,
+limit ±1.5 dB). The model's budget by source at 20 kHz, gain 100, choppers
+held, is:
+
+.. list-table:: Input-referred noise at 20 kHz by source, nV/rtHz (model bench)
+   :header-rows: 1
+
+   * - source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bridge, 10 kΩ differential
+     - 12.9
+     - 11.8
+     - 14.5
+   * - Gm1 pair, thermal / flicker
+     - 14.3 / 8.1
+     - 14.0 / 7.7
+     - 15.3 / 8.9
+   * - Gm2 pair, thermal / flicker
+     - 14.3 / 8.1
+     - 14.0 / 7.7
+     - 15.3 / 8.9
+   * - recycling mirrors, thermal / flicker
+     - 12.7 / 7.1
+     - 12.6 / 6.6
+     - 13.3 / 8.2
+   * - CH1 and CH2, each
+     - 4.0
+     - 4.2
+     - 4.3
+   * - output stage sinks (chopped by CH4)
+     - 10.3
+     - 9.8
+     - 11.3
+   * - output stage cascodes and class-AB devices
+     - 0.09
+     - 0.07
+     - 0.25
+   * - gain network at code 0010
+     - 8.2
+     - 7.8
+     - 8.8
+   * - tails, CH3, bias, CMFB
+     - under 0.05
+     - under 0.05
+     - under 0.05
+   * - total, model
+     - 33.6
+     - 32.3
+     - 36.3
+   * - whole amplifier, .noise (noise bench's deck)
+     - 33.6
+     - 32.4
+     - 36.3
+
+The pairs and the recycling mirrors dominate, and about a quarter of each
+of their power at 20 kHz is flicker, which the choppers move to 20 kHz and its
+odd harmonics when they run. The sinks are chopped by CH4. What the choppers
+do not move is the bridge, the gain network, CH3 and the cascodes and
+class-AB devices of the output stage, so the chopped spectrum stays flat
+down to the lowest frequencies that the model was run at (``noise_tt.png``,
+and the one-minute record below).
+
+.. image:: noise_tt.png
+
+Gain, linearity and ripple
+--------------------------
+
+The model's gain error at every code (``gain_codes.png``) is the finite loop
+gain's, with Gm1/Gm2 as extracted and β as the gain network gives it. It stays
+within a few hundredths of a percent at tt and ss_cold. At ff_hot both output
+cascodes run in triode (Design notes, Common-mode step margin at ff_hot), the
+output stage's DC transimpedance falls to about 1.6·10⁸ Ω, and the loop gain
+at gain 100 is 48 dB, so the error reaches -0.38 % at code 0010 and -1.26 %
+at 1111. The gain bench without mismatch reads -0.28 % at code 0010 there
+(``signoff sim signoff/akarel.toml gain --corner ff_hot --samples 0``,
+2026-12-23, extracted), so the model is 0.1 % pessimistic at that corner. The
+mismatch of Gm1 and Gm2, which the gain row samples, is not in the model.
+Full-scale linearity against the end-point line is under 0.0001 % at tt and
+ss_cold and under 0.007 % at ff_hot, at every code, because Gm1 and Gm2
+compress alike and the loop cancels it. The ripple at a 1σ raw offset is
+95 mV peak at gain 200 and 150 mV at 320, at every corner
+(``ripple_gain.png``).
+
+.. image:: gain_codes.png
+
+.. image:: ripple_gain.png
+
+Supply rejection
+----------------
+
+With the choppers held, the model's rejection falls by 20 dB a decade, from
+146 to 149 dB at 1 kHz to 68 to 71 dB at 10 MHz, where the psrr_hf bench reads
+72 to 74 dB (``psrr.png``). The largest path at every frequency is the gain
+network's, which turns supply ripple into a difference between fbp and fbn:
+at 10 MHz its current through Gm2 is about 70 times the input stage's and 40
+to 200 times the output stage's in the model. With the choppers running, the model has only the output stage's
+own coupling at 1 kHz, which is symmetric in the nominal circuit, so it gives
+no useful figure there; the psrr bench's 126.5 dB worst of 10 samples comes from mismatch,
+which the model does not carry (pending item ``model_psrr_1khz``).
+
+.. image:: psrr.png
+
+Long records
+------------
+
+.. include:: long_records.rst
+
+.. image:: long_records.png
 
 Layout
 ------

@@ -86,7 +86,9 @@ Plan review
        clone took 161.7 CPU minutes against the budget of 180, with 250 ns
        steps, 20 ns breakpoints through the clock edges and ``trtol=2``; the
        runs before took 219.8 and 224.2, and a plain 250 ns step lost runs
-       (Design notes, Simulator settings for a two-core CI). Built.
+       (Design notes, Simulator settings for a two-core CI). The CI run of
+       commit 154d19a, with the model bench at three corners and a third
+       planted fault, took 128.7 CPU minutes and 2030 s. Built.
    * - R8
      - One gate per gain branch with all centres joined left half of each off
        branch in circuit (code 0010 gave 152).

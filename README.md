@@ -22,7 +22,7 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
 ## Results
 
 All figures below come from the whole sign-off run that `.ci/run` made in a
-fresh clone on 2026-12-23 (commit e03d67e), at tt (3.3 V, 27 °C), ss_cold (ss,
+fresh clone on 2026-12-23 (commit 154d19a), at tt (3.3 V, 27 °C), ss_cold (ss,
 3.0 V, -20 °C, wcs passives) and ff_hot (ff, 3.6 V, 105 °C, bcs passives).
 Rows marked "extracted" simulate the whole amplifier with the input stage and
 its choppers extracted from their layout (Magic, capacitance only, parallel
@@ -40,7 +40,7 @@ row runs.
 | phase margin at gain 20 | ≥ 55° | 72.6 | 66.3 (ff_hot) | loop | extracted | met |
 | supply current | ≤ 120 µA | 87.4 | tt only | current | extracted | met |
 | supply rejection at 10 MHz (stretch) | ≥ 40 dB | 74.1 | 72.0 (ss_cold) | psrr_hf | extracted | met |
-| model noise against transistors | ±1.5 dB | none | | model | | not built, pending |
+| model noise against transistors | ±1.5 dB | -0.01 | -0.02 (ss_cold) | model | model, extracted | met |
 | 5 mV step at gain 100, tt | 475 to 525 mV | 500.0 | tt only | step | extracted | met |
 | 5 mV step at gain 100, every corner | 475 to 525 mV | 500.0 | 498.6 (ff_hot) | step | extracted | met |
 | common-mode loop margin, codes 0000 and 1111 | ≥ 45° | 61.0 | 53.2 (ff_hot) | cmfb | extracted | met |
@@ -68,24 +68,33 @@ Rows of the project, each guarding a finding of the design review
 | bias output currents against design | ±30 % | -7.5 | -28.3 (ss_cold) | bias_outputs | schematic | met |
 | bias start-up and restart after en | ≤ 20 µs | 4.9 | 5.8 (ss_cold, 1 µs ramp) | bias_startup | schematic | met |
 
-`signoff/input_stage.toml` signs off the drawn input stage alone: DRC clean,
-LVS matched and Gm1/Gm2 of its extraction within ±1 % at the three corners
-(SIGNOFF PASS). `signoff/crossings.toml` keeps the rows that once missed at the
-crossings of supply, temperature and passives, at those corners (SIGNOFF PASS).
-The planted faults are the missing bias start-up (`tests/faults/no_startup.patch`,
-against `startup_current` and `bias_start`) and crossed chopper clocks in the
-layout script (`tests/faults/crossed_chopper_clocks.patch`, caught by LVS).
+The model row compares the behavioural model, built from the input stage, the
+output stage and the gain network simulated alone at the same corner, with the
+whole amplifier's held-phase `.noise` from the same bench run (33.6, 32.3 and
+36.3 nV/rtHz from the model against 33.6, 32.4 and 36.3 from the transistors).
+All three configurations end in SIGNOFF PASS.
 
-The whole CI run took 2477 s of wall time with at most four simulations at
-once on eight cores, and 161.7 CPU minutes, within the 180 CPU minutes that a
+`signoff/input_stage.toml` signs off the drawn input stage alone: DRC clean,
+LVS matched and Gm1/Gm2 of its extraction within ±1 % at the three corners.
+`signoff/crossings.toml` keeps the rows that once missed at the crossings of
+supply, temperature and passives, at those corners, among them the
+common-mode loop at ff_cold (58.3° from the probes, 52.4° from the step). The
+planted faults are the missing bias start-up (`tests/faults/no_startup.patch`,
+caught by `startup_current` and `bias_start`), a gain-network unit whose length
+has two digits swapped (`tests/faults/swapped_unit_length.patch`, caught by
+`gain_network_codes` at +0.47 % to +0.50 %, and moving the model's gain at
+code 0010 by the same amount), and crossed chopper clocks in the layout script
+(`tests/faults/crossed_chopper_clocks.patch`, caught by LVS).
+
+The whole CI run took 2030 s of wall time with at most four simulations at
+once on eight cores, and 128.7 CPU minutes, within the 180 CPU minutes that a
 two-core machine can finish within two hours. The chopping transients step
 finely only through the clock edges, and every transient but the clock
-driver's runs with `trtol=2`; neither setting moved any figure at tt by as
-much as a tenth of its margin. The machine's own speed moves the printed figure too: benches
-whose setting did not change ran at 0.48 to 1.28 of their times in the CI run
-before (design notes, Simulator settings for a two-core CI). The pending list
-holds the model and its fault, and one crossing case that finds no operating
-point.
+driver's runs with `trtol=2` (design notes, Simulator settings for a two-core
+CI). The pending list (`signoff/pending`) holds three items that gate no row:
+the model's CH1 injection term and its chopped supply rejection at 1 kHz, which
+it does not yet predict, and the output cascodes' headroom at ff_hot, where
+they run in triode and the common-mode step margin falls to 46.3°.
 
 ## Using the design
 
