@@ -65,7 +65,9 @@ class Blocks:
     sweep_gm1 and sweep_gm2 hold the transconductances and supply_input,
     supply_output and supply_network what a volt of supply ripple does:
     a folding-node current, a differential output of the stage alone, and a
-    voltage at Gm2's gates.
+    voltage at Gm2's gates. raw_offset_sigma and unchopped_offset_sigma: the
+    input-referred 1 sigma of the transconductors' offset before chopping and
+    of the part that chopping leaves, from the kit's threshold mismatch.
     """
 
     temperature: float
