@@ -287,7 +287,7 @@ a block simulated alone at the same corner by the model bench
    * - output stage with its bias, the CMFB and the gain network as its load,
        the input stage as a Norton source
      - Zt from 1 Hz to 100 MHz, the current that holds each differential
-       output up to ±2.6 V, the supply coupling, the current noise of the
+       output over a sweep to ±2.6 V, the supply coupling, the current noise of the
        cascodes, class-AB stage and sinks referred to the folding nodes, and
        the sinks' output conductance
    * - gain network alone, outputs driven
@@ -309,6 +309,9 @@ the current that it steers into a folding node (the kit's σ(Vth)·√(WL) of
 square wave G·Vos through the closed loop's pole, so its peak is
 G·Vos·tanh(T/(4τ)). The residual offset is the unchopped part that the
 cascodes' mismatch leaves through the folding-node and sink conductances.
+CH1's charge injection into the bridge has a term in the model but no block
+simulation behind it yet, so it is left at zero (pending item
+``model_injection``).
 
 The model bench runs in CI at every corner and also simulates the noise
 bench's own deck on the whole amplifier, so that the ``model_noise`` row
@@ -380,9 +383,10 @@ The pairs and the recycling mirrors dominate, and about a quarter of each
 of their power at 20 kHz is flicker, which the choppers move to 20 kHz and its
 odd harmonics when they run. The sinks are chopped by CH4. What the choppers
 do not move is the bridge, the gain network, CH3 and the cascodes and
-class-AB devices of the output stage, so the chopped spectrum stays flat
-down to the lowest frequencies that the model was run at (``noise_tt.png``,
-and the one-minute record below).
+class-AB devices of the output stage, so the chopped spectrum at 1 Hz is
+within 1.5 nV/rtHz of the held figure at 20 kHz at every corner (33.5, 32.3 and
+37.7 nV/rtHz at tt, ss_cold and ff_hot; ``noise_tt.png`` and the one-minute
+record below).
 
 .. image:: noise_tt.png
 
