@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from akarel import model, post
-from akarel.measure import MeasurementError, read_table
+from akarel.measure import MeasurementError, read_table, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_FREQUENCY = 20e3
@@ -40,16 +40,6 @@ def environment(name):
 
 # netlist
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def value_of(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise MeasurementError(f"not a netlist value: {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def subcircuit_devices(netlist, name):
     """MOS instances of one subcircuit: name, drain, gate, source, bulk, model, W, L."""
     devices = []
@@ -70,7 +60,7 @@ def subcircuit_devices(netlist, name):
             devices.append({
                 "name": fields[0].lower(), "drain": fields[1], "gate": fields[2], "source": fields[3],
                 "bulk": fields[4], "model": fields[5],
-                "w": value_of(parameters["w"]), "l": value_of(parameters["l"]),
+                "w": spice_number(parameters["w"]), "l": spice_number(parameters["l"]),
             })
     if not devices:
         raise MeasurementError(f"{netlist}: no MOS devices in subcircuit {name}")

@@ -118,11 +118,11 @@ def test_fit_of_white_and_flicker_noise():
 
 
 def test_netlist_values():
-    assert model_bench.value_of("0.45u") == pytest.approx(0.45e-6)
-    assert model_bench.value_of("9e-05") == pytest.approx(90e-6)
-    assert model_bench.value_of("1.3meg") == pytest.approx(1.3e6)
+    assert model_bench.spice_number("0.45u") == pytest.approx(0.45e-6)
+    assert model_bench.spice_number("9e-05") == pytest.approx(90e-6)
+    assert model_bench.spice_number("1.3meg") == pytest.approx(1.3e6)
     with pytest.raises(MeasurementError):
-        model_bench.value_of("wide")
+        model_bench.spice_number("wide")
 
 
 def test_raw_offset_of_a_half_a_diode_and_its_mirror():
