@@ -14,6 +14,8 @@ class MeasurementError(Exception):
 
 # records
 
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -71,6 +73,72 @@ def read_table(path, names):
 
 
 # clock
+
+def subcircuit_devices(netlist, name):
+    """MOS instances of one subcircuit: name, drain, gate, source, bulk, model, W, L."""
+    devices = []
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+            continue
+        if word == ".ends":
+            inside = False
+            continue
+        if inside and word.startswith("x") and len(fields) >= 6 and fields[5] in MOS_MODELS:
+            parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            devices.append({
+                "name": fields[0].lower(), "drain": fields[1], "gate": fields[2], "source": fields[3],
+                "bulk": fields[4], "model": fields[5],
+                "w": spice_number(parameters["w"]), "l": spice_number(parameters["l"]),
+            })
+    if not devices:
+        raise MeasurementError(f"{netlist}: no MOS devices in subcircuit {name}")
+    return devices
+
+
+def device_table(path, prefix):
+    """Operating-point figures of the devices that ngspice's show command wrote.
+
+    show prints its devices in blocks of columns, a row of names and one row
+    for each parameter, and writes ????????? where a device has no such
+    parameter. Returns {instance: {parameter: value}} for the MOS devices whose
+    name starts with prefix (n.xdut.xout.), keyed by the instance name that
+    follows the prefix.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path.name} is missing")
+    table = {}
+    names = None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            names = None
+            continue
+        if fields[0] == "device":
+            names = fields[1:]
+            continue
+        if names is None or fields[0] == "model" or len(fields) != len(names) + 1:
+            continue
+        for name, text in zip(names, fields[1:]):
+            if not name.startswith(prefix) or "?" in text:
+                continue
+            instance, dot, _ = name[len(prefix):].partition(".")
+            if not dot:
+                raise MeasurementError(f"{path.name}: device name {name} is cut before its model")
+            try:
+                table.setdefault(instance, {})[fields[0]] = float(text)
+            except ValueError:
+                raise MeasurementError(f"{path.name}: unreadable {fields[0]} of {name}: {text!r}") from None
+    if not table:
+        raise MeasurementError(f"{path.name}: no devices under {prefix}")
+    return table
+
 
 def rising_edges(time, wave, threshold):
     """Times at which wave crosses threshold upward, interpolated."""

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from akarel import model, post
-from akarel.measure import MeasurementError, read_table, spice_number
+from akarel.measure import MeasurementError, read_table, spice_number, subcircuit_devices
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_FREQUENCY = 20e3
@@ -39,33 +39,6 @@ def environment(name):
 
 
 # netlist
-
-def subcircuit_devices(netlist, name):
-    """MOS instances of one subcircuit: name, drain, gate, source, bulk, model, W, L."""
-    devices = []
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        word = fields[0].lower()
-        if word == ".subckt":
-            inside = len(fields) > 1 and fields[1] == name
-            continue
-        if word == ".ends":
-            inside = False
-            continue
-        if inside and word.startswith("x") and len(fields) >= 6 and fields[5] in MISMATCH:
-            parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-            devices.append({
-                "name": fields[0].lower(), "drain": fields[1], "gate": fields[2], "source": fields[3],
-                "bulk": fields[4], "model": fields[5],
-                "w": spice_number(parameters["w"]), "l": spice_number(parameters["l"]),
-            })
-    if not devices:
-        raise MeasurementError(f"{netlist}: no MOS devices in subcircuit {name}")
-    return devices
-
 
 def input_stage_role(device):
     """Role of an input-stage device, from the nets it connects."""

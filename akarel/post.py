@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from akarel.measure import (
-    CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, phase_margin,
-    read_table, settling_time, sine_amplitude, spice_number, step_overshoot, tian_loop_gain,
-    two_pole_margin, window_mean,
+    CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, device_table, phase_margin,
+    read_table, settling_time, sine_amplitude, spice_number, step_overshoot, subcircuit_devices,
+    tian_loop_gain, two_pole_margin, window_mean,
 )
 
 DESIGN_GAIN = {"0000": 20.0, "0010": 100.0, "0100": 200.0, "1111": 320.0}
@@ -212,14 +212,41 @@ def full_scale():
     for code in ("0100", "1111"):
         table, time, out, vin = transient(f"full_scale_{code}.txt")
         starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-        measured, _ = step_gain(time, out, vin, starts, before=0, after=3)
+        measured, _ = step_gain(time, out, vin, starts, before=0, after=2, periods=1)
         error = (measured / DESIGN_GAIN[code] - 1) * 100
         figures[f"error_{code}_pct"] = error
-        figures[f"out_{code}_v"] = chopped_mean(time, out, starts, 3, 2)
+        figures[f"out_{code}_v"] = chopped_mean(time, out, starts, 2, 1)
         if abs(error) > abs(worst):
             worst = error
     figures["error_pct"] = worst
     return figures
+
+
+SWITCH_GATES = {"q", "qb", "en", "enb"}
+
+
+def headroom():
+    """Smallest vds - vdss of the output stage, over every device but CH4 and
+    the enable switches, which are meant to sit in triode or off.
+
+    The devices are named by their nets as well, because an extracted
+    netlist's instance names say nothing of their role.
+    """
+    devices = {d["name"]: d for d in subcircuit_devices(run_dir() / "cells.spice", "akarel_output_stage")}
+    table = device_table(run_dir() / "headroom_devices.txt", "n.xdut.xout.")
+    missing = set(devices) - set(table)
+    if missing:
+        raise MeasurementError(f"no operating point for {', '.join(sorted(missing))}")
+    judged = {name: table[name] for name, device in devices.items() if device["gate"] not in SWITCH_GATES}
+    for name, figures in judged.items():
+        if "vsat" not in figures:
+            raise MeasurementError(f"no vsat for {name}")
+    worst = min(judged, key=lambda name: judged[name]["vsat"])
+    device = devices[worst]
+    print(f"headroom: smallest margin at {worst} (drain {device['drain']}, gate {device['gate']}, "
+          f"source {device['source']}), vds {judged[worst]['vds']:.3f} V, vdss {judged[worst]['vdss']:.3f} V",
+          file=sys.stderr)
+    return {"margin_mv": judged[worst]["vsat"] * 1e3, "devices": float(len(judged))}
 
 
 def clock_stop():
@@ -252,7 +279,7 @@ BENCHES = {
     "step": step, "offset": offset, "offset_phases": offset_phases, "gm_ratio": gm_ratio, "gain": gain, "psrr": psrr, "current": current,
     "noise": noise, "psrr_hf": psrr_hf, "loop": loop, "cmfb": cmfb, "startup": startup,
     "full_scale": full_scale, "clock_stop": clock_stop, "enable": enable,
-    "overshoot": overshoot, "cm_step": cm_step,
+    "overshoot": overshoot, "cm_step": cm_step, "headroom": headroom,
 }
 
 

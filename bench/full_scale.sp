@@ -8,13 +8,13 @@
 vsup sup 0 pwl(0 0 1u {vdd})
 een ens 0 sup 0 1
 * The input is half of vs, so vs = 20 mV gives 2 V out at gain 200.
-vs bx 0 pwl(0 {-vstep} 150.5u {-vstep} 150.51u {vstep})
+vs bx 0 pwl(0 {-vstep} 100.5u {-vstep} 100.51u {vstep})
 xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 .control
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2
-tran 250n 302u uic
+tran 250n 202u uic
 wrdata full_scale_0100.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 alterparam g0=1
 alterparam g1=1
@@ -22,7 +22,7 @@ alterparam g2=1
 alterparam g3=1
 alterparam vstep=12.5m
 reset
-tran 250n 302u uic
+tran 250n 202u uic
 wrdata full_scale_1111.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end

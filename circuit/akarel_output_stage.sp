@@ -6,36 +6,39 @@ xmie enb en vss vss sg13_hv_nmos w=1u l=1u
 xmip enb en vdd vdd sg13_hv_pmos w=2u l=1u
 
 * sink and NMOS cascode bias
-* icas sets 0.5 uA in each 2u/4u unit. The cascodes' gates sit on icas,
-* 260k above the diode, which leaves about 0.45 V on the sinks at equal density.
-* The sinks must stay well in saturation: the cascodes are not chopped, and
+* icas sets 0.5 uA in each 6u/4u unit. The cascodes' gates sit on icas, 200k
+* above the diode, which leaves the sinks about 90 mV above their vdss. The
+* drop follows the core's PTAT current as vdss does, so that margin holds at
+* every corner while the output gates above the cascodes fall with Vth.
+* The sinks must stay in saturation: the cascodes are not chopped, and
 * their Vgs mismatch times the sinks' output conductance is an offset current
 * that CH4 does not modulate.
-xmsd nsink nsink vss vss sg13_hv_nmos w=8u l=4u ng=4
-xrcn icas nsink vss rppd w=0.5u l=500u b=0
+xmsd nsink nsink vss vss sg13_hv_nmos w=24u l=4u ng=4
+xrcn icas nsink vss rppd w=0.5u l=390u b=0
 
 * PMOS cascode bias
-* The replica has the cascodes' density, so the 260k drop is what is left
-* across the recycling mirrors' outputs, for the same reason as at the sinks.
-xmpr pcr pcr vdd vdd sg13_hv_pmos w=16u l=4u ng=2
+* The replica sits near the cascodes' density, so the 260k drop is what is
+* left across the recycling mirrors' outputs, for the same reason as at the sinks.
+xmpr pcr pcr vdd vdd sg13_hv_pmos w=28u l=2u ng=2
 xrcp pcr pcasc vss rppd w=0.5u l=500u b=0
-xmpb pcasc nsink vss vss sg13_hv_nmos w=8u l=4u ng=4
+xmpb pcasc nsink vss vss sg13_hv_nmos w=24u l=4u ng=4
 
 * class-AB bias legs
 * Each stack replicates an output device at a quarter of its current and
 * a floating-pair device at 2/7 of it, which sets 8 uA in the outputs.
 xmai iab iab vss vss sg13_hv_nmos w=8u l=4u ng=4
-xrpo rpo rpo vdd vdd sg13_hv_pmos w=15u l=1u ng=2
+xrpo rpo rpo vdd vdd sg13_hv_pmos w=4u l=2u
 xrpa vabp vabp rpo vdd sg13_hv_pmos w=4u l=1u
 xmab vabp iab vss vss sg13_hv_nmos w=8u l=4u ng=4
-xmns vabn rpo vdd vdd sg13_hv_pmos w=15u l=1u ng=2
+xmns vabn rpo vdd vdd sg13_hv_pmos w=4u l=2u
 xrna vabn vabn rno vss sg13_hv_nmos w=2u l=1u
 xrno rno rno vss vss sg13_hv_nmos w=5u l=1u
 
 * PMOS cascodes, 14 uA a side
-* 450 um2 each keeps their unchopped Vgs mismatch near 0.2 mV
-xmcpp ap pcasc foldp vdd sg13_hv_pmos w=112u l=4u ng=8
-xmcpn an pcasc foldn vdd sg13_hv_pmos w=112u l=4u ng=8
+* 450 um2 each keeps their unchopped Vgs mismatch near 0.2 mV, and 2u
+* length keeps them in weak inversion, where vdss is least.
+xmcpp ap pcasc foldp vdd sg13_hv_pmos w=224u l=2u ng=16
+xmcpn an pcasc foldn vdd sg13_hv_pmos w=224u l=2u ng=16
 
 * floating class-AB pairs
 xmfpp bp vabp ap vdd sg13_hv_pmos w=14u l=1u ng=2
@@ -44,8 +47,9 @@ xmfpn bn vabp an vdd sg13_hv_pmos w=14u l=1u ng=2
 xmfnn an vabn bn vss sg13_hv_nmos w=7u l=1u
 
 * NMOS cascodes
-xmcnp bp icas csp vss sg13_hv_nmos w=56u l=4u ng=4
-xmcnn bn icas csn vss sg13_hv_nmos w=56u l=4u ng=4
+* 450 um2 for their unchopped mismatch, as the PMOS ones
+xmcnp bp icas csp vss sg13_hv_nmos w=112u l=4u ng=8
+xmcnn bn icas csn vss sg13_hv_nmos w=112u l=4u ng=8
 
 * CH4 at the cascode sources
 * The nodes sit 0.3 V above vss, where only NMOS conducts.
@@ -57,15 +61,19 @@ xch4v sr qb csp vss sg13_hv_nmos w=6u l=0.45u
 * sinks
 * A quarter of each sink follows vcmfb, so the common-mode loop keeps
 * its gain low and the sense pole at cm stays above its crossover.
-xmskl sl nsink vss vss sg13_hv_nmos w=42u l=4u ng=21
+* The fixed part is wide for a low vdss. The vcmfb part is not, because
+* its gate capacitance is a pole of the common-mode loop.
+xmskl sl nsink vss vss sg13_hv_nmos w=126u l=4u ng=21
 xmscl sl vcmfb vss vss sg13_hv_nmos w=14u l=4u ng=7
-xmskr sr nsink vss vss sg13_hv_nmos w=42u l=4u ng=21
+xmskr sr nsink vss vss sg13_hv_nmos w=126u l=4u ng=21
 xmscr sr vcmfb vss vss sg13_hv_nmos w=14u l=4u ng=7
 
 * output devices, 8 uA quiescent
-xmopp outp ap vdd vdd sg13_hv_pmos w=60u l=1u ng=4
+* The PMOS runs near 0.85 V of Vsg, which leaves room for both the
+* recycling mirrors and the PMOS cascodes below vdd at ff_hot.
+xmopp outp ap vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 xmonp outp bp vss vss sg13_hv_nmos w=20u l=1u ng=2
-xmopn outn an vdd vdd sg13_hv_pmos w=60u l=1u ng=4
+xmopn outn an vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 xmonn outn bn vss vss sg13_hv_nmos w=20u l=1u ng=2
 
 * cascode compensation, 4.5 pF a side split between both cascode sources

@@ -151,11 +151,18 @@ def test_full_scale_takes_the_larger_error(run_dir, order):
         design = post.DESIGN_GAIN[code]
 
         def vin(t):
-            return np.where(t > 150.5e-6, 1e-2, -1e-2)
+            return np.where(t > 100.5e-6, 1e-2, -1e-2)
 
-        chopped_record(run_dir / f"full_scale_{code}.txt", 302e-6,
+        chopped_record(run_dir / f"full_scale_{code}.txt", 202e-6,
                        lambda t: design * (1 + error / 100) * vin(t), vin)
     assert post.full_scale()["error_pct"] == pytest.approx(-1.2, rel=1e-3)
+
+
+def test_full_scale_of_a_record_cut_short_fails(run_dir):
+    for code in ("0100", "1111"):
+        chopped_record(run_dir / f"full_scale_{code}.txt", 152e-6, lambda t: 0 * t, lambda t: 1e-2 + 0 * t)
+    with pytest.raises(MeasurementError, match="periods"):
+        post.full_scale()
 
 
 def test_noise_is_divided_by_the_measured_gain(run_dir):
