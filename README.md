@@ -76,6 +76,9 @@ All three configurations end in SIGNOFF PASS.
 
 `signoff/input_stage.toml` signs off the drawn input stage alone: DRC clean,
 LVS matched and Gm1/Gm2 of its extraction within ±1 % at the three corners.
+`signoff/gain_network.toml` does the same for the drawn gain network, with
+`gain_network_codes` on its extraction. The whole-amplifier benches still
+simulate the gain network's schematic.
 `signoff/crossings.toml` keeps the rows that once missed at the crossings of
 supply, temperature and passives, at those corners, among them the
 common-mode loop at ff_cold (58.3° from the probes, 52.4° from the step). The
@@ -113,7 +116,7 @@ notes.
 ## Running it
 
 The project needs `signoff` (the sign-off command), ngspice 45 with the IHP
-SG13G2 kit under `PDK_ROOT`, KLayout (which draws the input stage and runs the
+SG13G2 kit under `PDK_ROOT`, KLayout (which draws the layouts and runs the
 kit's DRC deck), Magic and Netgen (extraction and LVS, run by `signoff`), GNU
 make, and Python 3 with venv. The Python packages (numpy, scipy, matplotlib,
 pytest) are installed by `make` into `build/venv`. `.ci/run` installs Debian's
@@ -122,10 +125,10 @@ packages for any of these tools that the machine lacks.
 | command | what it does |
 |---|---|
 | `make` | sets up the Python packages, runs the tests, then `make signoff` |
-| `make signoff` | draws and extracts the input stage, then `signoff run` on every configuration in `signoff/` (`akarel`, `crossings`, `input_stage`), at most four simulations at once |
+| `make signoff` | draws and extracts the input stage and the gain network, then `signoff run` on every configuration in `signoff/` (`akarel`, `crossings`, `gain_network`, `input_stage`), at most four simulations at once |
 | `make test` | runs the pytest cases of the measurement code and the netlist tools |
-| `make layout` | draws the input stage into `build/layout/akarel_input_stage.gds` (`layout/akarel_input_stage.py`) |
-| `make extracted` | extracts the input stage with Magic (`signoff extract`) and merges its parallel fingers for the benches |
+| `make layout` | draws the input stage and the gain network into `build/layout/` (`layout/akarel_input_stage.py`, `layout/akarel_gain_network.py`) |
+| `make extracted` | extracts the input stage and the gain network with Magic (`signoff extract`), and merges the input stage's parallel fingers for the benches |
 | `make layout-png` | redraws `doc/input_stage_layout.png` from the GDS |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
 | `make long-records` | runs the model bench at tt, then the records too long for CI on the model (`akarel/records.py`): linearity at every code, a minute of chopped noise with the ripple, and its one-second drift; writes `doc/long_records.rst` and `doc/long_records.png` |
