@@ -43,11 +43,15 @@ long-records: setup extracted
 clean:
 	rm -rf build
 
-# bench/edge_steps.inc is generated: the time points around the chopper clock edges
-edge-steps: bench/edge_steps.inc
+# bench/edge_steps.inc and bench/ramp_steps.inc are generated: the time points
+# around the chopper clock edges and through the supply ramp
+edge-steps: bench/edge_steps.inc bench/ramp_steps.inc
 
 bench/edge_steps.inc: akarel/edge_steps.py
 	$(PYTHON) -m akarel.edge_steps > $@
+
+bench/ramp_steps.inc: akarel/edge_steps.py
+	$(PYTHON) -m akarel.edge_steps ramp > $@
 
 layout: build/layout/akarel_input_stage.gds build/layout/akarel_gain_network.gds
 

@@ -2,6 +2,9 @@
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/clock.inc
+* A wild Newton iterate in the supply ramp can make the kit's PSP model NaN,
+* so the ramp is stepped every 10 ns.
+.include $ROOT/bench/ramp_steps.inc
 .param g0=0 g1=0 g2=1 g3=0
 .param vstep=20m
 * The supply ramps up from zero, so no operating point is needed.

@@ -376,7 +376,7 @@ rect("m5", -0.35, CAP_Y + 1.65, 0.35, CAP_Y + 2.35)
 rect("topvia1", -0.21, CAP_Y + 1.79, 0.21, CAP_Y + 2.21)
 rect("topmetal1", -CAP_GAP - CAP_SIZE - 0.02, CAP_Y - 0.02, CAP_GAP + CAP_SIZE + 0.02,
      CAP_Y + CAP_SIZE + 0.02)
-label("m3", "cm", 0, base_head + 1.0)
+label("m3", "cm", 0, (base_head + CAP_Y + 2.0) / 2)
 
 # supplies, wells and thick oxide
 rect("m2", OUT_X - 1.0, VSS_Y - 0.3, -OUT_X + 1.0, VSS_Y + 0.3)

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from akarel.edge_steps import WINDOWS_NS, breakpoints, deck
+from akarel.edge_steps import WINDOWS_NS, breakpoints, deck, ramp_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -52,3 +52,14 @@ def test_bench_clocks_have_the_period_and_edges_the_windows_assume():
                 assert any(start <= edge % period <= end for start, end in WINDOWS_NS)
             sources += 1
     assert sources == 4
+
+
+def test_committed_ramp_include_is_the_generator_output():
+    assert (ROOT / "bench" / "ramp_steps.inc").read_text() == ramp_deck()
+
+
+def test_ramp_is_stepped_every_10_ns_through_the_supply_ramp():
+    # bench/full_scale.sp ramps the supply from 0 to vdd in 1 us
+    assert re.search(r"^vsup sup 0 pwl\(0 0 1u \{vdd\}\)$", (ROOT / "bench" / "full_scale.sp").read_text(), re.M)
+    times = [int(t) for t in re.findall(r"(\d+)n 0", ramp_deck())]
+    assert times == list(range(0, 1001, 10))
