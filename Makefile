@@ -67,13 +67,13 @@ layout-png: doc/input_stage_layout.png
 doc/input_stage_layout.png: build/layout/akarel_input_stage.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py
 
-# Magic's extractions: the input stage with its fingers merged for the whole-amplifier
-# benches, and the gain network as its own configuration simulates it
-extracted: build/extracted/akarel_input_stage.merged.spice build/extracted/akarel_gain_network.spice
+# Magic's extractions, their parallel fingers merged for the whole-amplifier benches
+extracted: build/extracted/akarel_input_stage.merged.spice build/extracted/akarel_gain_network.merged.spice
 
 build/extracted/akarel_input_stage.merged.spice: build/layout/akarel_input_stage.gds akarel/merge_fingers.py $(VENV)/ready
 	PATH=$(BIN):$$PATH signoff extract signoff/input_stage.toml akarel_input_stage
 	$(VENV)/bin/python -m akarel.merge_fingers build/extracted/akarel_input_stage.spice $@
 
-build/extracted/akarel_gain_network.spice: build/layout/akarel_gain_network.gds $(VENV)/ready
+build/extracted/akarel_gain_network.merged.spice: build/layout/akarel_gain_network.gds akarel/merge_fingers.py $(VENV)/ready
 	PATH=$(BIN):$$PATH signoff extract signoff/gain_network.toml akarel_gain_network
+	$(VENV)/bin/python -m akarel.merge_fingers build/extracted/akarel_gain_network.spice $@
