@@ -302,3 +302,74 @@ Vdsat, which the unchopped offset needs, and offset and gain were not run with
 samples on it, so the design is unchanged and the item is on the pending list.
 Runs: ``signoff sim signoff/akarel.toml cm_step --corner ff_hot`` and ``cmfb``
 and ``cm_step`` at the crossings, 2026-12-23.
+
+Output-stage headroom at every corner
+-------------------------------------
+
+The held operating point at gain 100 put both output cascodes in triode at
+ff_hot (PMOS 0.16 V against a vdss of 0.22 V, NMOS 0.13 V against 0.22 V).
+The output gates above them fall with Vth (the NMOS gate is 0.59 V at
+ff_hot), while the sink drop, set by the core's PTAT current through rppd,
+rises with temperature, and the cascodes ran in moderate inversion. The model's
+loop gain at gain 100 fell to 48 dB. Four changes share the fix. The sinks are
+three times wider and the cascodes run at 2u (PMOS) or 4u with twice the width
+(NMOS), so both sit in weak inversion where vdss is about 4 UT and tracks the
+drop. The sink drop is 200k (xrcn 390u), which leaves the sinks 80 to 100 mV
+above vdss. The output PMOS is 16u/2u, so its Vsg of about 0.85 V leaves room
+for the recycling mirrors and the PMOS cascodes. The vcmfb part of the sinks
+keeps its size, because three times its gate capacitance took the common-mode
+step margin at ff_hot to 42.7°. The NMOS cascodes were tried at 2u first,
+where the sinks' higher output conductance raised the unchopped offset (model
+2.89 µV at 1 sigma against 2.35), so they keep 4u at twice the width (2.18 µV).
+The headroom bench now reads 104.5, 87.8 and 84.6 mV at tt, ss_cold and
+ff_hot and 73.4 to 110.1 mV at the seven crossings, the model's loop gain is
+86.4, 85.8 and 90.6 dB, and ``offset_phases`` over 10 samples reads -3.98 to
+1.89 µV against -4.3 to 2.0 before. Runs: ``signoff sim signoff/akarel.toml
+headroom``, ``model``, ``offset_phases --samples 10``, ``cmfb`` and ``cm_step``
+at the three corners, and ``signoff sim signoff/crossings.toml headroom``,
+on the schematic output stage, 2026-12-23.
+
+Full scale stopped at ff_hot
+----------------------------
+
+Sample 10 of ``full_scale`` at ff_hot stopped at 176 ns with "timestep too
+small" at inp on commit bab9825, inside the 1 µs supply ramp, where the edge
+steps already limit the step to 20 ns. The deck went through with
+``swimpact=0`` in a copy of the kit's models outside the project, so it is the
+impact-ionisation NaN of the kit's PSP model at a wild Newton iterate (see
+Simulator settings for a two-core CI). A 10 ns breakpoint spacing through the
+ramp, ``method=trap``, or a ramp of 0.5, 2 or 5 µs each let the same sample
+through, and ``gmin=1e-15`` did not. The full-scale deck now steps the ramp
+every 10 ns (``bench/ramp_steps.inc``) and uses the kit's model unchanged.
+With the new output stage all ten ff_hot samples went through, worst -0.42 %
+at code 1111 against -1.15 % before. The record is cut to one period before
+and one after the step (202 µs): on sample 5 at ff_hot it read -0.4992 %
+against -0.4991 % from the 302 µs record. Runs: ``signoff sim
+signoff/akarel.toml full_scale --corner ff_hot --samples 10``, and the sample
+10 deck of bab9825 run by hand to 3 µs, 2026-12-23.
+
+Planted gain-network fault under extraction
+-------------------------------------------
+
+Once the benches simulate the drawn gain network, the planted slip in the
+netlist alone (one g1 unit 36.85 µm long) no longer reached a bench, and the
+extraction lost its net names, so ``gain_network_codes`` gave no value
+instead of failing. That slip is now caught by LVS in the network's own
+configuration. The fault that moves the gain is the base units' length typed
+47.0 µm for 40.7 µm in the netlist and the layout script alike. Its first try
+left cm unconnected, because the cm label sat 1 µm above the base head and
+fell off the Metal3 riser when the head moved up. The label now sits halfway
+along the riser, and the fault reads -12.6 % at code 0000 and -2.52 % at
+code 0010 at tt. Run: ``signoff run`` on a trial configuration with the
+network bench and the fault, 2026-12-23.
+
+Cost of the extracted gain network
+----------------------------------
+
+The network's extraction holds 259 devices, of which 171 are switch fingers,
+and 1134 capacitors. Merged by ``akarel/merge_fingers.py`` it holds 114
+devices. The step deck at tt took 83.0 CPU seconds with the merged network
+against 79.5 s with its schematic, both run at once on the same machine
+(ngspice on the ``step`` decks of ``signoff sim``, 2026-12-23).
+Grounding the 902 couplings under 1 fF saved nothing measurable, so the
+capacitors are kept as Magic writes them.
