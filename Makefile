@@ -61,11 +61,12 @@ build/layout/akarel_input_stage.gds: layout/akarel_input_stage.py
 build/layout/akarel_gain_network.gds: layout/akarel_gain_network.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_gain_network.py
 
-# doc/input_stage_layout.png is generated: layout/plot_layout.py renders the GDS above
-layout-png: doc/input_stage_layout.png
+# doc/*_layout.png are generated: layout/plot_layout.py renders each drawn block's GDS
+DRAWN := input_stage gain_network
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/input_stage_layout.png: build/layout/akarel_input_stage.gds layout/plot_layout.py
-	klayout -zz -r layout/plot_layout.py
+doc/%_layout.png: build/layout/akarel_%.gds layout/plot_layout.py
+	klayout -zz -rd cell=akarel_$* -r layout/plot_layout.py
 
 # Magic's extractions, their parallel fingers merged for the whole-amplifier benches
 extracted: build/extracted/akarel_input_stage.merged.spice build/extracted/akarel_gain_network.merged.spice

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed by reading only, before any circuit existed, and the
 findings below were fixed in the plan. A second reading later added three cases
-(S1 to S3). Each finding keeps the bench, test or run that guards it. "Not yet
+(S1 to S3), and the review of the work beyond the specification added F1. Each finding keeps the bench, test or run that guards it. "Not yet
 built" means that its guard is on the pending list (``signoff/pending``).
 
 Plan review
@@ -170,3 +170,32 @@ Second reading
      - Benches ``loop`` and ``cmfb`` through ``bench/probed_top.inc``. The case
        held: with the probes there, the cmfb bench read 38° with 0.4 pF
        feed-forward capacitors, which led to the 2 pF fix. Fixed.
+
+Work beyond the specification
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Guard and state
+   * - F1
+     - The full-scale row ran only at ss_cold, where the swing is least. At
+       ff_hot, where the output cascodes ran in triode and the model's loop
+       gain at gain 100 was 48 dB, the bench read -0.83 % to -1.15 % at code
+       1111 over nine samples, and sample 10 stopped at 176 ns with "timestep
+       too small".
+     - serious
+     - The output stage's sinks and cascodes run in weak inversion with a
+       sink drop that follows vdss, and the output PMOS leaves room above the
+       folding node (Design notes, Output-stage headroom at every corner). The
+       full-scale deck steps the supply ramp every 10 ns (Design notes, Full
+       scale stopped at ff_hot).
+     - Bench ``headroom`` (project row ``output_headroom``, at least 50 mV, at
+       the three corners and the seven crossings), the model's loop gain at
+       gain 100 (project row ``loop_gain``, at least 80 dB), ``full_scale`` at
+       tt, ss_cold and ff_hot with 10 samples. Built.

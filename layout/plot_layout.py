@@ -1,10 +1,13 @@
-# Datasheet picture of the input stage layout
+# Datasheet picture of one drawn block, from its GDS
 import os
 import klayout.lay as lay
 
-GDS = "build/layout/akarel_input_stage.gds"
-PNG = "doc/input_stage_layout.png"
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0)}
+# klayout -zz -rd cell=akarel_gain_network -r layout/plot_layout.py
+CELL = globals().get("cell", "akarel_input_stage")
+GDS = f"build/layout/{CELL}.gds"
+PNG = f"doc/{CELL.removeprefix('akarel_')}_layout.png"
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0)}
+WIDTH = 1200
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -17,4 +20,5 @@ for node in view.each_layer():
     node.visible = (node.source_layer, node.source_datatype) in SHOWN
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1200, 620)
+box = view.active_cellview().cell.dbbox()
+view.save_image(PNG, WIDTH, max(200, int(WIDTH * box.height() / box.width())))
