@@ -49,7 +49,8 @@ edge-steps: bench/edge_steps.inc
 bench/edge_steps.inc: akarel/edge_steps.py
 	$(PYTHON) -m akarel.edge_steps > $@
 
-layout: build/layout/akarel_input_stage.gds build/layout/akarel_gain_network.gds
+layout: build/layout/akarel_input_stage.gds build/layout/akarel_gain_network.gds \
+	build/layout/akarel_output_stage.gds
 
 build/layout/akarel_input_stage.gds: layout/akarel_input_stage.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_input_stage.py
@@ -57,15 +58,19 @@ build/layout/akarel_input_stage.gds: layout/akarel_input_stage.py
 build/layout/akarel_gain_network.gds: layout/akarel_gain_network.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_gain_network.py
 
+build/layout/akarel_output_stage.gds: layout/akarel_output_stage.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_output_stage.py
+
 # doc/input_stage_layout.png is generated: layout/plot_layout.py renders the GDS above
 layout-png: doc/input_stage_layout.png
 
 doc/input_stage_layout.png: build/layout/akarel_input_stage.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py
 
-# Magic's extractions: the input stage with its fingers merged for the whole-amplifier
-# benches, and the gain network as its own configuration simulates it
-extracted: build/extracted/akarel_input_stage.merged.spice build/extracted/akarel_gain_network.spice
+# Magic's extractions: the input stage and the output stage with their fingers merged for
+# the benches, and the gain network as its own configuration simulates it
+extracted: build/extracted/akarel_input_stage.merged.spice build/extracted/akarel_gain_network.spice \
+	build/extracted/akarel_output_stage.merged.spice
 
 build/extracted/akarel_input_stage.merged.spice: build/layout/akarel_input_stage.gds akarel/merge_fingers.py $(VENV)/ready
 	PATH=$(BIN):$$PATH signoff extract signoff/input_stage.toml akarel_input_stage
@@ -73,3 +78,7 @@ build/extracted/akarel_input_stage.merged.spice: build/layout/akarel_input_stage
 
 build/extracted/akarel_gain_network.spice: build/layout/akarel_gain_network.gds $(VENV)/ready
 	PATH=$(BIN):$$PATH signoff extract signoff/gain_network.toml akarel_gain_network
+
+build/extracted/akarel_output_stage.merged.spice: build/layout/akarel_output_stage.gds akarel/merge_fingers.py $(VENV)/ready
+	PATH=$(BIN):$$PATH signoff extract signoff/output_stage.toml akarel_output_stage
+	$(VENV)/bin/python -m akarel.merge_fingers build/extracted/akarel_output_stage.spice $@

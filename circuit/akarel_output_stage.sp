@@ -92,9 +92,4 @@ xmepn an en vdd vdd sg13_hv_pmos w=1u l=0.45u
 xmenp bp enb vss vss sg13_hv_nmos w=1u l=0.45u
 xmenn bn enb vss vss sg13_hv_nmos w=1u l=0.45u
 
-* wire loads
-xw1 ap vss cparasitic c=20f
-xw2 an vss cparasitic c=20f
-xw3 bp vss cparasitic c=20f
-xw4 bn vss cparasitic c=20f
 .ends
