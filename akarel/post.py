@@ -230,14 +230,17 @@ def headroom():
     the enable switches, which are meant to sit in triode or off.
 
     The devices are named by their nets as well, because an extracted
-    netlist's instance names say nothing of their role.
+    netlist's instance names say nothing of their role. Shorted dummies of a
+    drawn layout are left out.
     """
     devices = {d["name"]: d for d in subcircuit_devices(run_dir() / "cells.spice", "akarel_output_stage")}
     table = device_table(run_dir() / "headroom_devices.txt", "n.xdut.xout.")
     missing = set(devices) - set(table)
     if missing:
         raise MeasurementError(f"no operating point for {', '.join(sorted(missing))}")
-    judged = {name: table[name] for name, device in devices.items() if device["gate"] not in SWITCH_GATES}
+    # A drawn dummy has its drain on its source and carries no current, so it has no headroom to judge.
+    judged = {name: table[name] for name, device in devices.items()
+              if device["gate"] not in SWITCH_GATES and device["drain"] != device["source"]}
     for name, figures in judged.items():
         if "vsat" not in figures:
             raise MeasurementError(f"no vsat for {name}")
