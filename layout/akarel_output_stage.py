@@ -116,12 +116,20 @@ class Band:
         self.reach = {}
 
     def place(self, y):
-        """Tracks from y upward; returns the y above the top tracks."""
-        self.gate = {net: y + TRACK_PITCH * i for i, net in enumerate(reversed(self.gate_nets))}
-        self.y = y + TRACK_PITCH * (len(self.gate_nets) - 1) + 0.9
+        """Tracks from y upward; returns the y above the top tracks. A supply named more
+        than once in a stack is a shield at each place."""
+        gate_ys = [y + TRACK_PITCH * i for i in range(len(self.gate_nets))]
+        self.y = gate_ys[-1] + 0.9
         first = self.y + self.height + 0.6
-        self.top = {net: first + TRACK_PITCH * i for i, net in enumerate(self.top_nets)}
-        return first + TRACK_PITCH * (len(self.top_nets) - 1) + 0.15
+        top_ys = [first + TRACK_PITCH * i for i in range(len(self.top_nets))]
+        self.gate, self.top, self.shields = {}, {}, {"vss": [], "vdd": []}
+        for nets, ys, tracks in ((list(reversed(self.gate_nets)), gate_ys, self.gate),
+                                 (self.top_nets, top_ys, self.top)):
+            for net, track_y in zip(nets, ys):
+                if net in self.shields:
+                    self.shields[net].append(track_y)
+                tracks.setdefault(net, track_y)
+        return top_ys[-1] + 0.15
 
     def track(self, side, net):
         return (self.gate if side == "gate" else self.top)[net]
@@ -207,14 +215,19 @@ def riser(net, hint, stops, points=()):
 
 
 # floor plan
-n1 = Band("n1", ["vss", "nsink", "vcmfb"], ["vss", "sl", "sr"], SINK_W)
-n2 = Band("n2", ["vss", "icas", "q", "qb", "bp", "bn", "vabn", "enb", "nsink", "iab", "rno", "en"],
-          ["vss", "csp", "csn", "sl", "sr", "bp", "bn", "ap", "an", "outp", "outn", "nsink",
-           "pcasc", "iab", "vabp", "vabn", "rno", "enb"], CASCODE_W)
-p1 = Band("p1", ["vabp", "ap", "an", "en", "pcr", "rpo"],
-          ["vdd", "ap", "an", "bp", "bn", "outp", "outn", "pcr", "rpo", "vabn", "vabp", "enb"],
+# Each signal of a side runs between two supply shields, so that its mirror image has
+# the same neighbours and the sides do not couple.
+n1 = Band("n1", ["vss", "nsink", "vcmfb"], ["vss", "sl", "vss", "sr", "vss"], SINK_W)
+n2 = Band("n2", ["vss", "icas", "q", "qb", "vss", "bp", "vss", "bn", "vss", "vabn", "enb", "nsink",
+                 "iab", "rno", "en"],
+          ["vss", "csp", "vss", "csn", "vss", "sl", "vss", "sr", "vss", "bp", "vss", "bn", "vss",
+           "ap", "vss", "an", "vss", "outp", "vss", "outn", "vss", "nsink", "pcasc", "iab", "vabp",
+           "vabn", "rno", "enb"], CASCODE_W)
+p1 = Band("p1", ["vabp", "vdd", "ap", "vdd", "an", "vdd", "en", "pcr", "rpo"],
+          ["vdd", "ap", "vdd", "an", "vdd", "bp", "vdd", "bn", "vdd", "outp", "vdd", "outn", "vdd",
+           "pcr", "rpo", "vabn", "vabp", "enb"], CASCODE_W)
+p2 = Band("p2", ["vdd", "pcasc"], ["vdd", "foldp", "vdd", "foldn", "vdd", "ap", "vdd", "an", "vdd"],
           CASCODE_W)
-p2 = Band("p2", ["vdd", "pcasc"], ["vdd", "foldp", "foldn", "ap", "an"], CASCODE_W)
 
 PTAP_Y = [0.0]
 y = 1.5
@@ -396,8 +409,12 @@ for net, ys in (("vss", PTAP_Y), ("vdd", NTAP_Y)):
         for band, side_name in tracks:
             via_stack(x, band.track(side_name, net), "m2", "m3")
             band.touch(side_name, net, x)
+        shields = [shield for band in (n1, n2, p1, p2) for shield in band.shields[net]]
+        for shield in shields:
+            via_stack(x, shield, "m2", "m3")
+            rect("m2", left - 0.15, shield - 0.15, right + 0.15, shield + 0.15)
         levels = [y + 0.5 for y in ys] + [band.track(side_name, net) for band, side_name in tracks]
-        column("m3", x, min(levels) - 0.15, max(levels) + 0.15)
+        column("m3", x, min(levels + shields) - 0.15, max(levels + shields) + 0.15)
 label("m1", "vss", left + 1.0, 0.5)
 label("m1", "vdd", left + 1.0, NTAP_Y[-1] + 0.5)
 
