@@ -53,7 +53,8 @@ bench/edge_steps.inc: akarel/edge_steps.py
 bench/ramp_steps.inc: akarel/edge_steps.py
 	$(PYTHON) -m akarel.edge_steps ramp > $@
 
-layout: build/layout/akarel_input_stage.gds build/layout/akarel_gain_network.gds
+layout: build/layout/akarel_input_stage.gds build/layout/akarel_gain_network.gds \
+	build/layout/akarel_output_stage.gds
 
 build/layout/akarel_input_stage.gds: layout/akarel_input_stage.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_input_stage.py
@@ -61,15 +62,19 @@ build/layout/akarel_input_stage.gds: layout/akarel_input_stage.py
 build/layout/akarel_gain_network.gds: layout/akarel_gain_network.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_gain_network.py
 
+build/layout/akarel_output_stage.gds: layout/akarel_output_stage.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_output_stage.py
+
 # doc/*_layout.png are generated: layout/plot_layout.py renders each drawn block's GDS
-DRAWN := input_stage gain_network
+DRAWN := input_stage gain_network output_stage
 layout-png: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/akarel_%.gds layout/plot_layout.py
 	klayout -zz -rd cell=akarel_$* -r layout/plot_layout.py
 
 # Magic's extractions, their parallel fingers merged for the whole-amplifier benches
-extracted: build/extracted/akarel_input_stage.merged.spice build/extracted/akarel_gain_network.merged.spice
+extracted: build/extracted/akarel_input_stage.merged.spice build/extracted/akarel_gain_network.merged.spice \
+	build/extracted/akarel_output_stage.merged.spice
 
 build/extracted/akarel_input_stage.merged.spice: build/layout/akarel_input_stage.gds akarel/merge_fingers.py $(VENV)/ready
 	PATH=$(BIN):$$PATH signoff extract signoff/input_stage.toml akarel_input_stage
@@ -78,3 +83,7 @@ build/extracted/akarel_input_stage.merged.spice: build/layout/akarel_input_stage
 build/extracted/akarel_gain_network.merged.spice: build/layout/akarel_gain_network.gds akarel/merge_fingers.py $(VENV)/ready
 	PATH=$(BIN):$$PATH signoff extract signoff/gain_network.toml akarel_gain_network
 	$(VENV)/bin/python -m akarel.merge_fingers build/extracted/akarel_gain_network.spice $@
+
+build/extracted/akarel_output_stage.merged.spice: build/layout/akarel_output_stage.gds akarel/merge_fingers.py $(VENV)/ready
+	PATH=$(BIN):$$PATH signoff extract signoff/output_stage.toml akarel_output_stage
+	$(VENV)/bin/python -m akarel.merge_fingers build/extracted/akarel_output_stage.spice $@
