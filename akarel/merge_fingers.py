@@ -4,8 +4,10 @@ Magic writes each finger of a drawn transistor as a device of its own. Fingers
 with the same terminals (drain and source either way round), model, length and
 finger width become one device with ng fingers, the summed width and summed
 junction areas and perimeters, so that the simulator evaluates one PSP
-instance where the schematic has one. Every other line, the wiring
-capacitance included, is copied unchanged.
+instance where the schematic has one. A dummy with all four terminals on one
+net is dropped, because it carries no current and its junctions have the
+same net on both sides; the simulator would still evaluate it at every step.
+Every other line, the wiring capacitance included, is copied unchanged.
 
 Usage: python3 -m akarel.merge_fingers EXTRACTED MERGED
 """
@@ -39,6 +41,8 @@ def merge(lines):
             kept.append(line)
             continue
         drain, gate, source, bulk, model, rest = match.groups()
+        if drain == gate == source == bulk:
+            continue
         values = parameters(rest)
         if values.get("ng", "1") != "1" or values.get("m", "1") != "1":
             raise ValueError(f"device already has fingers or a multiplier: {line}")

@@ -25,7 +25,6 @@ DECK_SECONDS = 300
 FOLD_DROP = 0.4
 
 # the output stage's sinks and their switches, which CH4 chops
-CHOPPED_SINKS = {"xmskl", "xmscl", "xmskr", "xmscr", "xch4s", "xch4t", "xch4u", "xch4v"}
 
 # the kit's threshold mismatch, sigma(Vth) sqrt(WL) (V m)
 MISMATCH = {"sg13_hv_nmos": 7e-3 * 1e-6, "sg13_hv_pmos": 4.5e-3 * 1e-6}
@@ -222,13 +221,38 @@ def raw_offset_sigma(devices, roles, gm, gm1):
     return math.sqrt(total)
 
 
+def output_stage_chopped(device):
+    """CH4 and the sinks below it, whose noise and mismatch CH4 modulates.
+
+    An extracted netlist may write a device source first, so both ends are
+    looked at.
+    """
+    ends = {device["drain"], device["source"]}
+    if len(ends) == 1:
+        return False
+    return device["gate"] in ("q", "qb") or bool(ends & {"sl", "sr"})
+
+
 def output_stage_blocks(front, code):
+    devices = subcircuit_devices(environment("SIGNOFF_NETLIST"), "akarel_output_stage")
+    chopped = {device["name"] for device in devices if output_stage_chopped(device)}
+
+    # The sinks on one side turn the NMOS cascodes' mismatch into an unchopped current.
+    sinks = [device for device in devices if {device["drain"], device["source"]} == {"sl", "vss"}]
+    if not sinks:
+        raise MeasurementError("no sink devices on sl in the output stage")
+    probes = [f"print @n.xout.{device['name']}.n{device['model']}[gds]" for device in sinks]
     folder = run_deck("bench/model/output_stage.sp", {
         "ifold": front["fold_current"], "gfold": front["fold_conductance"], "fold_drop": FOLD_DROP,
         "g0": code & 1, "g1": code >> 1 & 1, "g2": code >> 2 & 1, "g3": code >> 3 & 1,
-    })
+    }, probes=probes)
     operating = read_table(folder / "output_op.txt", ["vout", "vcm", "vfold"])
-    sink = read_table(folder / "output_sink.txt", ["gsink"])
+    log = (folder / "output_stage.log").read_text()
+    conductance = {match.group(1): float(match.group(2)) for match in
+                   re.finditer(r"@n\.xout\.(\S+)\.n\S+\[gds\]\s*=\s*(\S+)", log)}
+    missing = {device["name"] for device in sinks} - set(conductance)
+    if missing:
+        raise MeasurementError(f"no gds printed for {', '.join(sorted(missing))}")
     hold = read_table(folder / "output_hold.txt", ["vout", "hold"])
     steps = np.diff(hold["vout"])
     if not (np.all(steps > 0) or np.all(steps < 0)):
@@ -240,11 +264,11 @@ def output_stage_blocks(front, code):
     zt = np.interp(np.log(frequency), np.log(ac["scale"]), np.abs(ac["transimpedance"]))
     groups = {"output stage": 0, "output sinks": 0}
     for name, power in device_noise(raw, "xout.").items():
-        groups["output sinks" if name in CHOPPED_SINKS else "output stage"] += power / zt ** 2
+        groups["output sinks" if name in chopped else "output stage"] += power / zt ** 2
     groups["CMFB"] = sum(device_noise(raw, "xcm.").values()) / zt ** 2
     return {
         "output_common_mode": float(operating["vcm"][0]), "fold_voltage": float(operating["vfold"][0]),
-        "sink_conductance": float(sink["gsink"][0]),
+        "sink_conductance": sum(conductance.values()),
         "zt_frequency": ac["scale"], "zt": ac["transimpedance"],
         # the stage takes the current that the input stage delivers, which is -v(diff) there
         "hold_output": hold["vout"][order], "hold_current": -hold["hold"][order],
@@ -272,8 +296,10 @@ def unchopped_offset_sigma(fold_conductance, sink_conductance, gm1):
     same through the sinks.
     """
     devices = subcircuit_devices(environment("SIGNOFF_NETLIST"), "akarel_output_stage")
-    pmos = next(d for d in devices if d["source"] == "foldp")
-    nmos = next(d for d in devices if d["gate"] == "icas" and d["drain"] == "bp")
+    pmos = next((d for d in devices if d["gate"] == "pcasc" and "foldp" in (d["drain"], d["source"])), None)
+    nmos = next((d for d in devices if d["gate"] == "icas" and "bp" in (d["drain"], d["source"])), None)
+    if pmos is None or nmos is None:
+        raise MeasurementError("no PMOS cascode on foldp or NMOS cascode on bp in the output stage")
     total = 0.0
     for conductance, device in ((fold_conductance, pmos), (sink_conductance, nmos)):
         sigma = MISMATCH[device["model"]] / math.sqrt(device["w"] * device["l"])

@@ -75,3 +75,14 @@ def test_name_cut_before_its_model_fails(tmp_path):
     path.write_text(show([("n.xdut.xout.xmcascode", 0.3, 0.16)]))
     with pytest.raises(MeasurementError, match="cut"):
         device_table(path, "n.xdut.xout.")
+
+
+def test_drawn_dummy_is_not_judged(run_dir):
+    # a dummy with its drain on its source sits at vds = 0 by design
+    netlist = NETLIST.replace(".ends", "XM9 vss vss vss vss sg13_hv_nmos w=7u l=4u ng=2\n.ends")
+    write(run_dir, [("n.xdut.xout.xmcnp.nsg", 0.30, 0.16), ("n.xdut.xout.xmskl.nsg", 0.25, 0.13),
+                    ("n.xdut.xout.xch4s.nsg", 0.005, 1.5), ("n.xdut.xout.xmenp.nsg", 0.6, 0.13),
+                    ("n.xdut.xout.xm9.nsg13", 0.0, 0.13)], netlist)
+    figures = post.headroom()
+    assert figures["margin_mv"] == pytest.approx(120.0)
+    assert figures["devices"] == 2

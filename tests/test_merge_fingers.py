@@ -31,3 +31,15 @@ def test_fingers_become_one_device():
 def test_device_with_fingers_is_refused():
     with pytest.raises(ValueError, match="fingers"):
         merge(["X0 a g b vss sg13_hv_nmos w=25u l=4u ng=2"])
+
+
+def test_dummy_on_one_net_is_dropped():
+    lines = [
+        ".subckt cell a g vss",
+        "X0 vss vss vss vss sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=25u l=4u pre_layout=0",
+        "X1 a vss vss vss sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=25u l=4u pre_layout=0",
+        ".ends cell",
+    ]
+    merged = merge(lines)
+    devices = [line for line in merged if line.startswith("XM")]
+    assert len(devices) == 1 and devices[0].split()[1:5] == ["a", "vss", "vss", "vss"]

@@ -54,10 +54,6 @@ let vcm = (v(outp) + v(outn)) / 2
 let vfold = v(foldp)
 wrdata output_op.txt vout vcm vfold
 
-* sink conductance, which turns the NMOS cascodes' mismatch into an unchopped current
-let gsink = @n.xout.xmskl.nsg13_hv_nmos[gds] + @n.xout.xmscl.nsg13_hv_nmos[gds]
-wrdata output_sink.txt gsink
-
 alter iin acmag = 1
 ac dec 5 1 100meg
 let zt = v(outp) - v(outn)
