@@ -363,13 +363,28 @@ along the riser, and the fault reads -12.6 % at code 0000 and -2.52 % at
 code 0010 at tt. Run: ``signoff run`` on a trial configuration with the
 network bench and the fault, 2026-12-23.
 
-Cost of the extracted gain network
-----------------------------------
+Cost of the extracted blocks
+----------------------------
 
-The network's extraction holds 259 devices, of which 171 are switch fingers,
-and 1134 capacitors. Merged by ``akarel/merge_fingers.py`` it holds 114
-devices. The step deck at tt took 83.0 CPU seconds with the merged network
-against 79.5 s with its schematic, both run at once on the same machine
-(ngspice on the ``step`` decks of ``signoff sim``, 2026-12-23).
-Grounding the 902 couplings under 1 fF saved nothing measurable, so the
-capacitors are kept as Magic writes them.
+The gain network's extraction holds 259 devices, of which 171 are switch
+fingers, and 1134 capacitors, and the output stage's 149 devices. Merged by
+``akarel/merge_fingers.py`` they hold 114 and 44. The merge also drops every
+dummy whose four terminals sit on one net, because the simulator still
+evaluated those at every step: on the step deck at tt the output stage's three
+merged dummy groups cost 13 % (97.9 s without them against 113.1 s).
+Grounding the gain network's 902 couplings under 1 fF saved nothing
+measurable, so the capacitors are kept as Magic writes them. The step deck at
+tt now takes 102.6 CPU seconds against 84.5 s with the input stage alone drawn
+(+21 %, of which about 4 % is the gain network), both decks run at once on the
+same machine (ngspice on the ``step`` decks of ``signoff sim``, 2026-12-23).
+
+Supply rejection at 10 MHz with the output stage drawn
+------------------------------------------------------
+
+The stretch row ``psrr_10mhz`` fell from 73.4 dB to 49.7 dB at tt (46.3 dB at
+ss_cold) when the benches took the output stage's extraction. The supply
+shields beside the signal tracks give foldp and foldn 74.6 fF and 72.3 fF of
+wiring, and at 10 MHz that 2.3 fF difference to the supply is a differential
+current of about 0.14 µA/V, roughly 1 mV/V at the input through Gm1. The row
+gates nothing and is still met, so the layout is kept. Runs: ``signoff sim
+signoff/akarel.toml psrr_hf`` at the three corners, 2026-12-23.
