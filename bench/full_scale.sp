@@ -11,7 +11,9 @@
 vsup sup 0 pwl(0 0 1u {vdd})
 een ens 0 sup 0 1
 * The input is half of vs, so vs = 20 mV gives 2 V out at gain 200.
-vs bx 0 pwl(0 {-vstep} 100.5u {-vstep} 100.51u {vstep})
+* vs stays at zero through the supply ramp, because a full-scale input there
+* drove the kit's PSP model to NaN in some mismatch samples.
+vs bx 0 pwl(0 0 2u 0 3u {-vstep} 100.5u {-vstep} 100.51u {vstep})
 xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 .control
 set wr_vecnames

@@ -438,18 +438,48 @@ Long records
 Layout
 ------
 
-Only the input stage is drawn so far. It occupies 174.4 µm × 77.5 µm
-(13 514 µm², ``signoff run signoff/input_stage.toml``, which also runs DRC and
-LVS on it). The Gm1 and Gm2 input devices form one row of 32 fingers of
-25/4 µm with a dummy at each end, and each of the eight half-devices has four
-fingers placed about the row's common centroid. Below the row, the two tails
-are interdigitated as seven 8.5/14 µm units each around their reference diode.
-Above it, the recycling mirrors form a row of eight finger pairs, in which each
-1:3 mirror is centred on its own diode. CH1 and CH2 sit at the two ends as
-mirror images, and the two halves of CH3 sit at the ends of the mirror row.
-The signal tracks run in groups separated by vss tracks, so mirror-image nets
-are loaded equally, to within 0.1 fF on the gate and output nets. The picture
-is drawn from the GDS by ``make layout-png`` (``layout/plot_layout.py``).
+Three blocks are drawn, each by its own klayout.db script in ``layout/`` and
+signed off by its own configuration (DRC, LVS and a row on its extraction).
+The pictures are drawn from the GDS by ``make layout-png``
+(``layout/plot_layout.py``).
+
+The input stage occupies 174.4 µm × 77.5 µm (13 514 µm², ``signoff run
+signoff/input_stage.toml``). The Gm1 and Gm2 input devices form one row of 32
+fingers of 25/4 µm with a dummy at each end, and each of the eight
+half-devices has four fingers placed about the row's common centroid. Below
+the row, the two tails are interdigitated as seven 8.5/14 µm units each around
+their reference diode. Above it, the recycling mirrors form a row of eight
+finger pairs, in which each 1:3 mirror is centred on its own diode. CH1 and
+CH2 sit at the two ends as mirror images, and the two halves of CH3 sit at the
+ends of the mirror row. The signal tracks run in groups separated by vss
+tracks, so mirror-image nets are loaded equally, to within 0.1 fF on the gate
+and output nets.
 
 .. image:: input_stage_layout.png
 
+The gain network occupies 184 µm × 174.4 µm (32 089 µm², ``signoff run
+signoff/gain_network.toml``). All 84 resistors are 1 µm rppd units in one row,
+the fbp side left of the axis and the fbn side its mirror image, with two
+dummies at each end. On each side the units run
+``RARCRBRCRARDRCRBRCRA C ARCRBRCRDRARCRBRCRAR E`` from the row end (R for Rf,
+A to D for the g0 to g3 branches, E for the base half), a palindrome, so every
+branch shares Rf's centroid and the ratios that set the gain match to the
+units' gradient. The two base halves are the innermost pair and cm is tapped
+between them. The switches sit below the row in eight rows centred on the
+axis, each between its branch's two halves, and the two 2 pF feed-forward
+capacitors sit above it. The p and n nets are loaded equally to 0.1 fF on fbp,
+fbn, outp and outn.
+
+.. image:: gain_network_layout.png
+
+The output stage occupies 203 µm × 208 µm (42 194 µm², ``signoff run
+signoff/output_stage.toml``), its two sides mirror images about one axis.
+From the bottom, the sinks form one common-centroid row of 7/4 µm fingers, the
+NMOS cascodes an ABBAABBA row with CH4, the floating-pair NMOS and the output
+NMOS beside them on each side, the output and floating-pair PMOS the next
+band, and the PMOS cascodes an ABBAABBAABBAABBA row, each row with dummies at
+its ends. The four compensation capacitors form a mirrored 2 × 2 block at the
+top. Every signal track runs between supply shields, which keeps ap and an
+within 0.4 fF and csp and csn within 0.2 fF of each other.
+
+.. image:: output_stage_layout.png

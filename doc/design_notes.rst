@@ -339,14 +339,20 @@ steps already limit the step to 20 ns. The deck went through with
 impact-ionisation NaN of the kit's PSP model at a wild Newton iterate (see
 Simulator settings for a two-core CI). A 10 ns breakpoint spacing through the
 ramp, ``method=trap``, or a ramp of 0.5, 2 or 5 µs each let the same sample
-through, and ``gmin=1e-15`` did not. The full-scale deck now steps the ramp
-every 10 ns (``bench/ramp_steps.inc``) and uses the kit's model unchanged.
-With the new output stage all ten ff_hot samples went through, worst -0.42 %
-at code 1111 against -1.15 % before. The record is cut to one period before
+through, and ``gmin=1e-15`` did not. Stepping the ramp every 10 ns
+(``bench/ramp_steps.inc``) was not enough: in the CI run of commit 02113c7
+sample 7 at tt stopped the same way at 285 ns. Only this bench applies its
+input during the ramp (-20 mV from the bridge source at t = 0), while the
+benches that hold the source at zero until the amplifier runs never stopped
+there. The full-scale deck now holds the source at zero through the ramp and
+moves it to its full-scale value from 2 µs to 3 µs, and both stopped decks
+(bab9825 sample 10 at ff_hot, 02113c7 sample 7 at tt) then run through the
+ramp. The benches use the kit's model unchanged. On the final deck all 30 samples of the three corners ran through, worst
+-0.76 % at ss_cold and -0.49 % at ff_hot (-1.15 % there before). The record is cut to one period before
 and one after the step (202 µs): on sample 5 at ff_hot it read -0.4992 %
 against -0.4991 % from the 302 µs record. Runs: ``signoff sim
-signoff/akarel.toml full_scale --corner ff_hot --samples 10``, and the sample
-10 deck of bab9825 run by hand to 3 µs, 2026-12-23.
+signoff/akarel.toml full_scale --samples 10`` (extracted), and the two
+stopped decks run by hand to 5 µs, 2026-12-23.
 
 Planted gain-network fault under extraction
 -------------------------------------------

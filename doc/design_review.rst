@@ -24,8 +24,8 @@ Plan review
      - serious
      - Input sides of 800 µm² (two 100/4 µm halves), recycling mirror devices
        of 210 µm² and more.
-     - Bench ``full_scale`` (codes 0100 and 1111, ss_cold, 10 samples), project
-       row ``full_scale``. The offset bench prints the ripple and the largest
+     - Bench ``full_scale`` (codes 0100 and 1111, tt, ss_cold and ff_hot, 10
+       samples each), project row ``full_scale``. The offset bench prints the ripple and the largest
        output excursion. Built.
    * - R2
      - The bridge draws 330 µA from the same supply, so a current read at the
@@ -193,8 +193,8 @@ Work beyond the specification
      - The output stage's sinks and cascodes run in weak inversion with a
        sink drop that follows vdss, and the output PMOS leaves room above the
        folding node (Design notes, Output-stage headroom at every corner). The
-       full-scale deck steps the supply ramp every 10 ns (Design notes, Full
-       scale stopped at ff_hot).
+       full-scale deck holds its input at zero through the supply ramp
+       (Design notes, Full scale stopped at ff_hot).
      - Bench ``headroom`` (project row ``output_headroom``, at least 50 mV, at
        the three corners and the seven crossings), the model's loop gain at
        gain 100 (project row ``loop_gain``, at least 80 dB), ``full_scale`` at

@@ -21,83 +21,103 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
 
 ## Results
 
-All figures below come from the whole sign-off run that `.ci/run` made in a
-fresh clone on 2026-12-23 (commit 154d19a), at tt (3.3 V, 27 °C), ss_cold (ss,
+The figures below come from the whole sign-off run that `.ci/run` made in a
+fresh clone on 2026-12-23 (commit 02113c7), at tt (3.3 V, 27 °C), ss_cold (ss,
 3.0 V, -20 °C, wcs passives) and ff_hot (ff, 3.6 V, 105 °C, bcs passives).
-Rows marked "extracted" simulate the whole amplifier with the input stage and
-its choppers extracted from their layout (Magic, capacitance only, parallel
-fingers merged) and the other blocks from their schematics. Rows marked
-"schematic" run a block bench on its schematic alone. Each row names its
-bench; "worst" is the worst over the corners and mismatch samples that the
-row runs.
+Rows marked "extracted" simulate the whole amplifier with the input stage, the
+gain network and the output stage extracted from their layouts (Magic,
+capacitance only, parallel fingers merged and shorted dummies dropped) and the
+bias, CMFB and clock driver from their schematics. Rows marked "schematic" run
+a block bench on its schematic alone. Each row names its bench; "worst" is the
+worst over the corners and mismatch samples that the row runs.
 
 | row | limit | tt | worst (where) | bench | netlist | state |
 |---|---|---|---|---|---|---|
 | input noise at 20 kHz, gain 100, estimate from .noise | ≤ 60 nV/rtHz | 33.6 | 36.3 (ff_hot) | noise | extracted | met |
-| residual offset, 10 samples | ≤ 30 µV | 0.01 to 4.4 | 4.4 (tt sample 3) | offset | extracted | met |
-| gain error at code 100, 8 samples a corner | ±1.5 % | -0.69 to +0.14 | -0.80 (ss_cold sample 5) | gain | extracted | met |
-| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 126.5 to 146.1 | 126.5 (tt sample 4) | psrr | extracted | met |
-| phase margin at gain 20 | ≥ 55° | 72.6 | 66.3 (ff_hot) | loop | extracted | met |
-| supply current | ≤ 120 µA | 87.4 | tt only | current | extracted | met |
-| supply rejection at 10 MHz (stretch) | ≥ 40 dB | 74.1 | 72.0 (ss_cold) | psrr_hf | extracted | met |
+| residual offset, 10 samples | ≤ 30 µV | 0.10 to 2.34 | 2.34 (tt sample 10) | offset | extracted | met |
+| gain error at code 100, 8 samples a corner | ±1.5 % | -0.46 to -0.005 | -0.58 (ss_cold sample 5) | gain | extracted | met |
+| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 127.0 to 151.0 | 127.0 (tt sample 2) | psrr | extracted | met |
+| phase margin at gain 20 | ≥ 55° | 72.8 | 69.8 (ff_hot) | loop | extracted | met |
+| supply current | ≤ 120 µA | 86.3 | tt only | current | extracted | met |
+| supply rejection at 10 MHz (stretch) | ≥ 40 dB | 49.7 | 46.3 (ss_cold) | psrr_hf | extracted | met |
 | model noise against transistors | ±1.5 dB | -0.01 | -0.02 (ss_cold) | model | model, extracted | met |
-| 5 mV step at gain 100, tt | 475 to 525 mV | 500.0 | tt only | step | extracted | met |
-| 5 mV step at gain 100, every corner | 475 to 525 mV | 500.0 | 498.6 (ff_hot) | step | extracted | met |
-| common-mode loop margin, codes 0000 and 1111 | ≥ 45° | 61.0 | 53.2 (ff_hot) | cmfb | extracted | met |
-| start-up time after the supply ramp | ≤ 100 µs | 4.0 | 5.4 (ff_hot, 1 µs ramp) | startup | extracted | met |
-| supply current after start-up | ≥ 30 µA | 87.2 | 66.2 (ss_cold) | startup | extracted | met |
+| 5 mV step at gain 100, tt | 475 to 525 mV | 499.9 | tt only | step | extracted | met |
+| 5 mV step at gain 100, every corner | 475 to 525 mV | 499.9 | 499.8 (ss_cold) | step | extracted | met |
+| common-mode loop margin, codes 0000 and 1111 | ≥ 45° | 60.3 | 57.6 (ff_hot) | cmfb | extracted | met |
+| start-up time after the supply ramp | ≤ 100 µs | 4.3 | 5.2 (ss_cold, 1 µs ramp) | startup | extracted | met |
+| supply current after start-up | ≥ 30 µA | 86.0 | 65.7 (ss_cold) | startup | extracted | met |
 
 Rows of the project, each guarding a finding of the design review
 (`doc/design_review.rst`):
 
 | row | limit | tt | worst (where) | bench | netlist | state |
 |---|---|---|---|---|---|---|
-| full-scale gain error, codes 0100 and 1111, 10 samples | ±1.5 % | ss_cold only | -0.76 (ss_cold sample 5) | full_scale | extracted | met |
-| output excursion with the clock stopped 1 ms | ≤ 100 mV | 9.9 | 14.5 (ff_hot) | clock_stop | extracted | met |
-| 5 mV step 150 µs after the clock restarts | 475 to 525 mV | 491.6 | 489.6 (ss_cold) | clock_stop | extracted | met |
-| supply current with en low | ≤ 1 µA | 0.016 | 0.033 (ff_hot) | enable | extracted | met |
+| full-scale gain error, codes 0100 and 1111, 10 samples a corner | ±1.5 % | -0.63 to +0.19 | -0.76 (ss_cold sample 5) | full_scale | extracted | met outside CI, see below |
+| output-stage headroom, smallest vds - vdss | ≥ 50 mV | 98.2 | 74.3 (ff_hot) | headroom | extracted | met |
+| the same at the seven crossings | ≥ 50 mV | 96.9 to 99.5 (tt_bcs, tt_wcs) | 73.3 (ff_hot_wcs) | headroom | extracted | met |
+| DC loop gain at gain 100 | ≥ 80 dB | 86.8 | 86.2 (ss_cold) | model | model, extracted | met |
+| output excursion with the clock stopped 1 ms | ≤ 100 mV | 15.9 | 21.2 (ff_hot) | clock_stop | extracted | met |
+| 5 mV step 150 µs after the clock restarts | 475 to 525 mV | 491.5 | 489.5 (ss_cold) | clock_stop | extracted | met |
+| supply current with en low | ≤ 1 µA | 0.017 | 0.033 (ff_hot) | enable | extracted | met |
 | gain change after en rises again | ±1 % | 0.000 | 0.000 | enable | extracted | met |
-| output common mode after start-up | ±50 mV | 9.9 | 14.5 (ff_hot) | startup | extracted | met |
-| phase margin seen in a gain-20 step's overshoot | ≥ 55° | 74.9 | 69.0 (ff_hot) | overshoot | extracted | met |
-| common-mode margin seen in a 1 µA output step | ≥ 45° | 55.7 | 46.3 (ff_hot) | cm_step | extracted | met |
-| unchopped offset, static phases, 10 samples | ±10 µV | -4.3 to 2.0 | tt only | offset_phases | extracted | met |
+| output common mode after start-up | ±50 mV | 15.9 | 21.2 (ff_hot) | startup | extracted | met |
+| phase margin seen in a gain-20 step's overshoot | ≥ 55° | 75.0 | 71.8 (ff_hot) | overshoot | extracted | met |
+| common-mode margin seen in a 1 µA output step | ≥ 45° | 54.8 | 52.2 (ff_hot) | cm_step | extracted | met |
+| unchopped offset, static phases, 10 samples | ±10 µV | -1.62 to 2.47 | tt only | offset_phases | extracted | met |
 | Gm1/Gm2 of the input stage, 10 samples | ±1 % | -0.27 to 0.52 | tt only | gm_ratio | extracted | met |
-| gain over all 16 codes, network alone | ±0.1 % | 0.010 | 0.020 (ff_hot) | gain_network | schematic | met |
+| gain over all 16 codes, drawn network alone | ±0.1 % | 0.010 | 0.020 (ff_hot) | gain_network | extracted | met |
+| output-stage headroom, drawn stage with the other blocks' schematics | ≥ 50 mV | 97.6 | 74.6 (ff_hot) | output_stage_headroom | extracted | met |
 | p1/p2 dead time, both directions | 50 to 150 ns | 88.4 | 76.1 (ff_hot) | clock_driver | schematic | met |
 | q duty error with 1 µs clock gaps | ±10 ns | -0.2 | -0.4 (ss_cold) | clock_driver | schematic | met |
 | bias output currents against design | ±30 % | -7.5 | -28.3 (ss_cold) | bias_outputs | schematic | met |
 | bias start-up and restart after en | ≤ 20 µs | 4.9 | 5.8 (ss_cold, 1 µs ramp) | bias_startup | schematic | met |
 
-The model row compares the behavioural model, built from the input stage, the
-output stage and the gain network simulated alone at the same corner, with the
-whole amplifier's held-phase `.noise` from the same bench run (33.6, 32.3 and
-36.3 nV/rtHz from the model against 33.6, 32.4 and 36.3 from the transistors).
-All three configurations end in SIGNOFF PASS.
+That run did not pass. Its full-scale row ran at tt only, because the row
+named no corners, and sample 7 there stopped at 285 ns with "timestep too
+small" inside the supply ramp, so `akarel` ended in SIGNOFF FAIL with every
+other item passed. The other four configurations (`crossings`,
+`gain_network`, `input_stage`, `output_stage`) ended in SIGNOFF PASS.
+The final commit holds the bridge source at zero through the ramp and runs
+the row at the three corners (Design notes, Full scale stopped at ff_hot).
+On that commit, outside CI, the row read -0.63 % to +0.19 % at tt, -0.76 % to
++0.20 % at ss_cold and -0.49 % to +0.14 % at ff_hot, with every one of the 30
+samples run through (`signoff sim signoff/akarel.toml full_scale --samples
+10`, extracted, 2026-12-23). The whole of `.ci/run` was not run again on it.
 
-`signoff/input_stage.toml` signs off the drawn input stage alone: DRC clean,
-LVS matched and Gm1/Gm2 of its extraction within ±1 % at the three corners.
-`signoff/gain_network.toml` does the same for the drawn gain network, with
-`gain_network_codes` on its extraction. The whole-amplifier benches still
-simulate the gain network's schematic.
-`signoff/crossings.toml` keeps the rows that once missed at the crossings of
-supply, temperature and passives, at those corners, among them the
-common-mode loop at ff_cold (58.3° from the probes, 52.4° from the step). The
-planted faults are the missing bias start-up (`tests/faults/no_startup.patch`,
-caught by `startup_current` and `bias_start`), a gain-network unit whose length
-has two digits swapped (`tests/faults/swapped_unit_length.patch`, caught by
-`gain_network_codes` at +0.47 % to +0.50 %, and moving the model's gain at
-code 0010 by the same amount), and crossed chopper clocks in the layout script
+The output stage's sinks and cascodes now run in weak inversion with a sink
+drop that follows their saturation voltage, so the cascodes that sat in
+triode at ff_hot keep 74 mV or more at every corner and crossing, and the
+model's loop gain at gain 100 is 86 dB or more at every corner (48 dB at
+ff_hot before). The model row compares the behavioural model, built from the
+input stage, the output stage and the gain network simulated alone at the
+same corner, with the whole amplifier's held-phase `.noise` from the same
+bench run (33.6, 32.3 and 36.3 nV/rtHz from the model against 33.6, 32.4 and
+36.3 from the transistors).
+
+Each drawn block has its own configuration: `signoff/input_stage.toml`
+(Gm1/Gm2 of its extraction within ±1 %), `signoff/gain_network.toml` (the
+16-code gain of its extraction) and `signoff/output_stage.toml` (its
+headroom), each with DRC clean and LVS matched. `signoff/crossings.toml`
+keeps the rows that once missed at the crossings of supply, temperature and
+passives, and the headroom row at all seven. The planted faults are the
+missing bias start-up (`tests/faults/no_startup.patch`, caught by
+`startup_current` and `bias_start`), the base branch's unit length typed
+47.0 µm for 40.7 µm in the netlist and the layout script alike
+(`tests/faults/swapped_base_length.patch`, caught by `gain_network_codes`,
+-12.6 % at code 0000, and moving the model's gain at code 0010 by -2.52 % at
+tt, run outside CI), a g1 unit's length typed in the netlist alone
+(`tests/faults/swapped_unit_length.patch`, caught by the gain network's LVS),
+and crossed chopper clocks in the input stage's layout script
 (`tests/faults/crossed_chopper_clocks.patch`, caught by LVS).
 
-The whole CI run took 2030 s of wall time with at most four simulations at
-once on eight cores, and 128.7 CPU minutes, within the 180 CPU minutes that a
-two-core machine can finish within two hours. The chopping transients step
-finely only through the clock edges, and every transient but the clock
-driver's runs with `trtol=2` (design notes, Simulator settings for a two-core
-CI). The pending list (`signoff/pending`) holds three items that gate no row:
-the model's CH1 injection term and its chopped supply rejection at 1 kHz, which
-it does not yet predict, and the output cascodes' headroom at ff_hot, where
-they run in triode and the common-mode step margin falls to 46.3°.
+The CI run took 4088 s of wall time with at most four simulations at once on
+eight cores, and 243.0 CPU minutes, over the 180 CPU minutes that a two-core
+machine can finish within two hours (pending item `ci_cpu_budget`). The two
+new extractions cost about 21 % on every transient: the step deck at tt took
+102.6 CPU seconds against 84.5 s with the input stage alone drawn (Design
+notes, Cost of the extracted blocks). The pending list (`signoff/pending`)
+also holds the model's CH1 injection term and its chopped supply rejection at
+1 kHz, which it does not yet predict.
 
 ## Using the design
 
@@ -125,11 +145,11 @@ packages for any of these tools that the machine lacks.
 | command | what it does |
 |---|---|
 | `make` | sets up the Python packages, runs the tests, then `make signoff` |
-| `make signoff` | draws and extracts the input stage and the gain network, then `signoff run` on every configuration in `signoff/` (`akarel`, `crossings`, `gain_network`, `input_stage`), at most four simulations at once |
+| `make signoff` | draws and extracts the three drawn blocks, then `signoff run` on every configuration in `signoff/` (`akarel`, `crossings`, `gain_network`, `input_stage`, `output_stage`), at most four simulations at once |
 | `make test` | runs the pytest cases of the measurement code and the netlist tools |
-| `make layout` | draws the input stage and the gain network into `build/layout/` (`layout/akarel_input_stage.py`, `layout/akarel_gain_network.py`) |
-| `make extracted` | extracts the input stage and the gain network with Magic (`signoff extract`), and merges the input stage's parallel fingers for the benches |
-| `make layout-png` | redraws `doc/input_stage_layout.png` from the GDS |
+| `make layout` | draws the input stage, the gain network and the output stage into `build/layout/` (`layout/akarel_input_stage.py`, `layout/akarel_gain_network.py`, `layout/akarel_output_stage.py`) |
+| `make extracted` | extracts the three drawn blocks with Magic (`signoff extract`), and merges their parallel fingers and drops their shorted dummies for the benches (`akarel/merge_fingers.py`) |
+| `make layout-png` | redraws `doc/input_stage_layout.png`, `doc/gain_network_layout.png` and `doc/output_stage_layout.png` from the GDS (`layout/plot_layout.py`) |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
 | `make long-records` | runs the model bench at tt, then the records too long for CI on the model (`akarel/records.py`): linearity at every code, a minute of chopped noise with the ripple, and its one-second drift; writes `doc/long_records.rst` and `doc/long_records.png` |
 | `signoff sim signoff/akarel.toml BENCH --corner tt` | one bench at one corner while designing |
