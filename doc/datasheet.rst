@@ -12,14 +12,17 @@ at the sinks (CH4) move the offset and flicker noise of everything ahead of the
 cascodes to 20 kHz, and averaging over whole chopper periods removes them.
 
 Each figure below says where it comes from. "Extracted" figures simulate the
-whole amplifier with the input stage and its choppers extracted from their
-layout (Magic, capacitance only, parallel fingers merged) and the other blocks
-from their schematics. "Schematic" figures run one block's bench on its
+whole amplifier with the input stage, the gain network and the output stage
+extracted from their layouts (Magic, capacitance only, parallel fingers merged
+and shorted dummies dropped) and the bias, CMFB and clock driver from their
+schematics. "Schematic" figures run one block's bench on its
 schematic alone. "Model" figures come from the behavioural model, whose
 parameters the model bench simulates at the same corner. Unless another run
 is named, every figure comes from the sign-off run that CI made in a fresh
-clone on 2026-12-23 (commit 154d19a), which the README's tables also come
-from.
+clone on 2026-12-23 (commit 02113c7), which the README's tables also come
+from. That run failed only its full-scale row, so the full-scale figures come
+from ``signoff sim signoff/akarel.toml full_scale --samples 10`` on the final
+deck (extracted, same day).
 
 Pins
 ----
@@ -59,8 +62,8 @@ model puts its 1σ at 476 µV to 480 µV over the corners from the kit's mismatc
 figures. At gain 200 the model's ripple is 95 mV peak at that 1σ offset, on top of the ±2 V full-scale signal
 (``ripple_gain.png`` below). What is left after averaging is the part of the
 offset that the choppers cannot modulate, made by the cascodes after CH3 and
-CH4 (-4.3 µV to 2.0 µV over 10 samples at tt from ``offset_phases``, 2.3 µV to
-2.7 µV at 1σ from the model), which is why the residual offset does not
+CH4 (-1.6 µV to 2.5 µV over 10 samples at tt from ``offset_phases``, 2.1 µV to
+2.5 µV at 1σ from the model), which is why the residual offset does not
 follow the raw offset from one part to the next.
 
 With en low the bias core, the CMFB reference divider and tail, the output
@@ -73,8 +76,8 @@ Characteristics
 
 Empty cells are corners that the row does not run. The offset, unchopped
 offset, Gm1/Gm2 and 1 kHz supply-rejection rows sample mismatch at tt only,
-and the full-scale row runs at ss_cold, where the outputs have the least
-headroom.
+and the full-scale row runs at every corner, because ss_cold has the least
+swing and ff_hot the least loop gain.
 tt is 3.3 V and 27 °C, ss_cold is ss at 3.0 V and -20 °C with wcs passives,
 and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
 
@@ -106,21 +109,21 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - model, extracted
      - model
    * - residual offset, 10 samples
-     - 0.01 to 4.4 µV
+     - 0.10 to 2.3 µV
      -
      -
      - extracted
      - offset
    * - unchopped offset, static phases, 10 samples
-     - -4.3 to 2.0 µV
+     - -1.6 to 2.5 µV
      -
      -
      - extracted
      - offset_phases
    * - unchopped offset, 1σ
-     - 2.3 µV
-     - 2.6
-     - 2.7
+     - 2.1 µV
+     - 2.3
+     - 2.5
      - model
      - model
    * - raw transconductor offset, 1σ
@@ -130,21 +133,21 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - model
      - model
    * - gain error at code 0010, 8 samples a corner
-     - -0.69 to +0.14 %
-     - -0.80 to +0.15
-     - -0.76 to -0.13
+     - -0.46 to -0.01 %
+     - -0.58 to -0.02
+     - -0.33 to -0.01
      - extracted
      - gain
    * - gain error at code 0010, no mismatch
-     - +0.005 %
-     - -0.016
-     - -0.38
+     - +0.003 %
+     - -0.017
+     - +0.017
      - model
      - model
    * - full-scale gain error, codes 0100 and 1111, 10 samples
-     -
-     - -0.76 to +0.27 %
-     -
+     - -0.63 to +0.19 %
+     - -0.76 to +0.20
+     - -0.49 to +0.14
      - extracted
      - full_scale
    * - Gm1/Gm2 less 1, 10 samples
@@ -160,87 +163,93 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - schematic
      - gain_network
    * - DC loop gain at gain 100
-     - 90 dB
-     - 88
-     - 48
+     - 86.8 dB
+     - 86.2
+     - 91.9
      - model
      - model
+   * - output-stage headroom, smallest vds - vdss
+     - 98.2 mV
+     - 82.0
+     - 74.3
+     - extracted
+     - headroom
    * - supply rejection at 1 kHz, chopping, 10 samples
-     - 126.5 to 146.1 dB
+     - 127.0 to 151.0 dB
      -
      -
      - extracted
      - psrr
    * - supply rejection at 10 MHz, choppers held
-     - 74.1 dB
-     - 71.9
-     - 74.0
+     - 49.7 dB
+     - 46.3
+     - 52.7
      - extracted
      - psrr_hf
    * - the same from the model
-     - 69.4 dB
-     - 68.0
-     - 71.1
+     - 48.6 dB
+     - 45.7
+     - 51.2
      - model
      - model
    * - loop crossover and phase margin at gain 20
-     - 465 kHz, 72.6°
-     - 74.9°
-     - 66.3°
+     - 464 kHz, 72.8°
+     - 75.0°
+     - 69.8°
      - extracted
      - loop
    * - phase margin seen in a gain-20 step
-     - 74.9°
-     - 76.1°
-     - 69.0°
+     - 75.0°
+     - 76.3°
+     - 71.8°
      - extracted
      - overshoot
    * - common-mode loop phase margin
-     - 61.0°
-     - 63.1°
-     - 53.2°
+     - 60.3°
+     - 62.4°
+     - 57.6°
      - extracted
      - cmfb
    * - common-mode margin seen in a 1 µA output step
-     - 55.7°
-     - 57.8°
-     - 46.3°
+     - 54.8°
+     - 56.8°
+     - 52.2°
      - extracted
      - cm_step
    * - 5 mV bridge step at gain 100
-     - 500.0 mV
+     - 499.9 mV
+     - 499.8
      - 499.9
-     - 498.6
      - extracted
      - step
    * - supply current, enabled
-     - 87.4 µA
-     - 66.2
-     - 122.1
+     - 86.3 µA
+     - 65.7
+     - 120.1
      - extracted
      - current, startup
    * - supply current, en low
-     - 0.016 µA
-     - 0.013
+     - 0.017 µA
+     - 0.014
      - 0.033
      - extracted
      - enable
    * - start-up after a 1 µs supply ramp
-     - 4.0 µs
-     - 5.0
-     - 5.4
+     - 4.3 µs
+     - 5.2
+     - 4.8
      - extracted
      - startup
    * - output common mode against vdd/2 after start-up
-     - 9.9 mV
-     - 7.4
-     - 14.5
+     - 15.9 mV
+     - 12.8
+     - 21.2
      - extracted
      - startup
    * - output excursion with the clock stopped 1 ms
-     - 9.9 mV
-     - 7.4
-     - 14.5
+     - 15.9 mV
+     - 12.8
+     - 21.2
      - extracted
      - clock_stop
    * - bias output currents against design
@@ -395,15 +404,15 @@ Gain, linearity and ripple
 
 The model's gain error at every code (``gain_codes.png``) is the finite loop
 gain's, with Gm1/Gm2 as extracted and β as the gain network gives it. It stays
-within a few hundredths of a percent at tt and ss_cold. At ff_hot both output
-cascodes run in triode (Design notes, Common-mode step margin at ff_hot), the
-output stage's DC transimpedance falls to about 1.6·10⁸ Ω, and the loop gain
-at gain 100 is 48 dB, so the error reaches -0.38 % at code 0010 and -1.26 %
-at 1111. The gain bench without mismatch reads -0.28 % at code 0010 there
-(``signoff sim signoff/akarel.toml gain --corner ff_hot --samples 0``,
-2026-12-23, extracted), so the model is 0.1 % pessimistic at that corner. The
-mismatch of Gm1 and Gm2, which the gain row samples, is not in the model.
-Full-scale linearity against the end-point line is under 0.0001 % at tt and
+within a few hundredths of a percent at every corner (+0.003 %, -0.017 % and
++0.017 % at code 0010, -0.006 %, -0.026 % and +0.012 % at 1111), because the
+loop gain at gain 100 is 86 dB or more at every corner now that the output
+stage's cascodes and sinks keep their headroom (Design notes, Output-stage
+headroom at every corner). Before that fix the loop gain was 48 dB at ff_hot
+and the model's error at 1111 was -1.26 % there. The mismatch of Gm1 and Gm2,
+which the gain row samples, is not in the model. The linearity and ripple
+figures below come from the model bench of commit 154d19a and were not run
+again. Full-scale linearity against the end-point line is under 0.0001 % at tt and
 ss_cold and under 0.007 % at ff_hot, at every code, because Gm1 and Gm2
 compress alike and the loop cancels it. The ripple at a 1σ raw offset is
 95 mV peak at gain 200 and 150 mV at 320, at every corner
@@ -416,14 +425,14 @@ compress alike and the loop cancels it. The ripple at a 1σ raw offset is
 Supply rejection
 ----------------
 
-With the choppers held, the model's rejection falls by 20 dB a decade, from
-146 to 149 dB at 1 kHz to 68 to 71 dB at 10 MHz, where the psrr_hf bench reads
-72 to 74 dB (``psrr.png``). The largest path at every frequency is the gain
-network's, which turns supply ripple into a difference between fbp and fbn:
-at 10 MHz its current through Gm2 is about 70 times the input stage's and 40
-to 200 times the output stage's in the model. With the choppers running, the model has only the output stage's
+With the choppers held, the model's rejection falls by 20 dB a decade to
+48.6, 45.7 and 51.2 dB at 10 MHz at tt, ss_cold and ff_hot, where the psrr_hf
+bench reads 49.7, 46.3 and 52.7 dB (``psrr.png``). Both fell by about 20 dB
+when the benches took the output stage's extraction, whose foldp and foldn
+wiring differ by 2.3 fF to the supply shields (Design notes, Supply rejection
+at 10 MHz with the output stage drawn). With the choppers running, the model has only the output stage's
 own coupling at 1 kHz, which is symmetric in the nominal circuit, so it gives
-no useful figure there; the psrr bench's 126.5 dB worst of 10 samples comes from mismatch,
+no useful figure there; the psrr bench's 127.0 dB worst of 10 samples comes from mismatch,
 which the model does not carry (pending item ``model_psrr_1khz``).
 
 .. image:: psrr.png

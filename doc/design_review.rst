@@ -88,7 +88,10 @@ Plan review
        runs before took 219.8 and 224.2, and a plain 250 ns step lost runs
        (Design notes, Simulator settings for a two-core CI). The CI run of
        commit 154d19a, with the model bench at three corners and a third
-       planted fault, took 128.7 CPU minutes and 2030 s. Built.
+       planted fault, took 128.7 CPU minutes and 2030 s. The CI run of commit
+       02113c7, with three drawn blocks and full scale at every corner, took
+       243.0 CPU minutes and 4088 s, over the budget (pending item
+       ``ci_cpu_budget``). Open.
    * - R8
      - One gate per gain branch with all centres joined left half of each off
        branch in circuit (code 0010 gave 152).
@@ -117,14 +120,14 @@ Plan review
        ``cm_step``: a 1 µA step into each output at code 1111 with the
        choppers held, taken out by the CMFB, whose first undershoot gives a
        two-pole margin (project row ``cm_step_phase_margin``, at least 45°).
-       In the same run it reads 55.7°, 57.8° and 46.3° at tt, ss_cold and ff_hot, against
-       61.0°, 63.1° and 53.2° from the probes; the step response reads a few
+       In the CI run of commit 02113c7 it reads 54.8°, 56.8° and 52.2° at tt,
+       ss_cold and ff_hot, against 60.3°, 62.4° and 57.6° from the probes; the step response reads a few
        degrees low because it also carries the output node's own pole. At the
        ff_cold crossing (3.6 V, -20 °C, bcs), rows of the crossings
-       configuration, the probes read 58.3° and the step 52.4° (Design notes,
-       Common-mode loop at ff_cold). The step's lower figure at ff_hot comes
-       from the output cascodes running in triode there (Design notes,
-       Common-mode step margin at ff_hot). Built.
+       configuration, the probes read 57.6° and the step 52.3° (Design notes,
+       Common-mode loop at ff_cold). The step read 46.3° at ff_hot while the
+       output cascodes ran in triode there (Design notes, Common-mode step
+       margin at ff_hot, and Output-stage headroom at every corner). Built.
    * - R11
      - The bench's series source moves the input by half its value.
      - moderate
