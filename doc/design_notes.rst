@@ -84,29 +84,9 @@ ramp. Since then only noise, loop, cmfb and psrr_hf include the shunts
 CPU time per bench
 ------------------
 
-The first whole run (eight at a time on eight cores) took 32 minutes, about
-250 CPU minutes. Chopping costs about 4.5 CPU minutes per simulated
-millisecond (3.3 in the plan), and psrr takes 40 %.
-
-============  ====  =============  =======
-bench         runs  s per run, tt  CPU min
-============  ====  =============  =======
-noise         3     3              0.2
-offset        10    172            28
-gain          24    136            55
-psrr          10    601            99
-loop          3     2              0.3
-cmfb          3     4              0.6
-current       1     56             0.9
-psrr_hf       3     2              0.1
-step          3     102            5
-startup       6     65             6
-full_scale    10    175 (ss_cold)  29
-clock_stop    3     245            12
-enable        3     126            6
-clock_driver  3     71             3.5
-gain_network  3     1              0
-============  ====  =============  =======
+The first whole run took about 250 CPU minutes. Chopping costs about 4.5 CPU
+minutes per simulated millisecond, and psrr took 40 % (99 CPU minutes over 10
+samples). Later notes record what cut it.
 
 Start-up fault without the zero-state keeper
 --------------------------------------------
@@ -248,23 +228,13 @@ times.
 Operating point of the model's output-stage deck
 ------------------------------------------------
 
-The model bench simulates the output stage alone, with the input stage's
-folding-node currents as ideal sources and a slow servo holding the
-differential output. At ss_cold the operating point failed (gmin and source
-stepping both gave up and the noise run that followed did not end in 10
-minutes), and at ff_hot the outputs sat at vdd, because the deck's own default
-of 12 µA overrode the bench's folding current and the fixed part of the sinks
-took more than that. With no conductance at the folding nodes, Newton has
-nothing to hold them while the sinks and the sources disagree. The deck now
-takes the input stage as a Norton source, its current and output conductance
-at the same folding-node voltage from the input stage's own deck, with
-nodesets from the enabled tt state, and it has no defaults of its own. A weak
-servo (100 nS), which resolves the current that holds each output, again left
-ss_cold without an operating point, so the servo is strong (100 µS) for the
-operating point and the small-signal runs and is weakened only for the last
-sweep. ``signoff sim signoff/akarel.toml model --corner C`` then converges at
-tt, ss_cold and ff_hot, and the sinks carry 7.39 µA at ss_cold, as in the
-whole amplifier's operating point there.
+The model's output-stage deck found no operating point at ss_cold and railed
+at ff_hot, because its ideal folding sources (and a 12 µA default that
+overrode the bench's) left Newton no conductance at the folding nodes. Fix:
+the input stage enters as a Norton source (current and output conductance
+from its own deck), the deck has no defaults, and the servo is strong (100 µS)
+except in the last sweep. Converges at the three corners (``signoff sim
+signoff/akarel.toml model``).
 
 Common-mode loop at ff_cold
 ---------------------------
@@ -287,110 +257,63 @@ Both are rows of the crossings configuration at ff_cold.
 Common-mode step margin at ff_hot
 ---------------------------------
 
-``cm_step_phase_margin`` reads 46.3° at ff_hot against 53.2° from the cmfb
-probes, and 51.5° to 57.8° at the other corners and crossings. At ff and
-105 °C the output devices need only 0.58 V of gate drive, so both output
-cascodes fall into triode (PMOS 0.16 V against a Vdsat of 0.22 V, NMOS
-0.13 V against 0.22 V). The output node's common-mode impedance at 400 kHz
-then rises from about 520 Ω to 3.8 kΩ, which costs about 6° of CMFB margin
-and lifts the step's peak from 0.6 mV to 2.6 mV (ff_hot_low 46.7°,
-ff_hot_wcs 51.5°). The same low output-stage gain shows in the model, whose
-DC transimpedance is 1.6·10⁸ Ω at ff_hot against 2·10¹⁰ Ω at tt. Cascode bias
-resistors xrcn and xrcp of 350 µm in place of 500 µm, tried in a copy, gave
-59.5° and 53.5° at ff_hot, but leave the sinks 0.32 V against their 0.21 V
-Vdsat, which the unchopped offset needs, and offset and gain were not run with
-samples on it, so the design is unchanged and the item is on the pending list.
-Runs: ``signoff sim signoff/akarel.toml cm_step --corner ff_hot`` and ``cmfb``
-and ``cm_step`` at the crossings, 2026-12-23.
+``cm_step`` read 46.3° at ff_hot against 53.2° from the cmfb probes, because
+both output cascodes ran in triode there, which raised the output node's
+common-mode impedance at 400 kHz from 520 Ω to 3.8 kΩ. Fixed by the headroom
+change below: 52.2° (CI run of 02113c7, extracted).
 
 Output-stage headroom at every corner
 -------------------------------------
 
-The held operating point at gain 100 put both output cascodes in triode at
-ff_hot (PMOS 0.16 V against a vdss of 0.22 V, NMOS 0.13 V against 0.22 V).
-The output gates above them fall with Vth (the NMOS gate is 0.59 V at
-ff_hot), while the sink drop, set by the core's PTAT current through rppd,
-rises with temperature, and the cascodes ran in moderate inversion. The model's
-loop gain at gain 100 fell to 48 dB. Four changes share the fix. The sinks are
-three times wider and the cascodes run at 2u (PMOS) or 4u with twice the width
-(NMOS), so both sit in weak inversion where vdss is about 4 UT and tracks the
-drop. The sink drop is 200k (xrcn 390u), which leaves the sinks 80 to 100 mV
-above vdss. The output PMOS is 16u/2u, so its Vsg of about 0.85 V leaves room
-for the recycling mirrors and the PMOS cascodes. The vcmfb part of the sinks
-keeps its size, because three times its gate capacitance took the common-mode
-step margin at ff_hot to 42.7°. The NMOS cascodes were tried at 2u first,
-where the sinks' higher output conductance raised the unchopped offset (model
-2.89 µV at 1 sigma against 2.35), so they keep 4u at twice the width (2.18 µV).
-The headroom bench now reads 104.5, 87.8 and 84.6 mV at tt, ss_cold and
-ff_hot and 73.4 to 110.1 mV at the seven crossings, the model's loop gain is
-86.4, 85.8 and 90.6 dB, and ``offset_phases`` over 10 samples reads -3.98 to
-1.89 µV against -4.3 to 2.0 before. Runs: ``signoff sim signoff/akarel.toml
-headroom``, ``model``, ``offset_phases --samples 10``, ``cmfb`` and ``cm_step``
-at the three corners, and ``signoff sim signoff/crossings.toml headroom``,
-on the schematic output stage, 2026-12-23.
+At ff_hot the output cascodes sat in triode (PMOS 0.16 V, NMOS 0.13 V against
+a vdss of 0.22 V) and the model's loop gain at gain 100 was 48 dB. The
+output gates above the cascodes fall with Vth while the PTAT sink drop rises,
+and the cascodes ran in moderate inversion. Fix: sinks three times wider,
+PMOS cascodes 224/2 µm and NMOS cascodes 112/4 µm, all in weak inversion
+where vdss tracks the drop; a 200k sink drop (xrcn 390u); a 16/2 µm output
+PMOS for room above the folding node. Tripling the vcmfb sinks too cost the
+cm step margin (42.7°), and 2u NMOS cascodes raised the unchopped offset
+(model 2.89 µV at 1σ against 2.35), so neither was kept. Headroom now 98.2,
+82.0 and 74.3 mV and at least 73.3 mV at the crossings, loop gain 86.8, 86.2
+and 91.9 dB, unchopped offset -1.62 to 2.47 µV (CI run of 02113c7, extracted).
 
-Full scale stopped at ff_hot
-----------------------------
+Full scale stopped in the supply ramp
+-------------------------------------
 
-Sample 10 of ``full_scale`` at ff_hot stopped at 176 ns with "timestep too
-small" at inp on commit bab9825, inside the 1 µs supply ramp, where the edge
-steps already limit the step to 20 ns. The deck went through with
-``swimpact=0`` in a copy of the kit's models outside the project, so it is the
-impact-ionisation NaN of the kit's PSP model at a wild Newton iterate (see
-Simulator settings for a two-core CI). A 10 ns breakpoint spacing through the
-ramp, ``method=trap``, or a ramp of 0.5, 2 or 5 µs each let the same sample
-through, and ``gmin=1e-15`` did not. Stepping the ramp every 10 ns
-(``bench/ramp_steps.inc``) was not enough: in the CI run of commit 02113c7
-sample 7 at tt stopped the same way at 285 ns. Only this bench applies its
-input during the ramp (-20 mV from the bridge source at t = 0), while the
-benches that hold the source at zero until the amplifier runs never stopped
-there. The full-scale deck now holds the source at zero through the ramp and
-moves it to its full-scale value from 2 µs to 3 µs, and both stopped decks
-(bab9825 sample 10 at ff_hot, 02113c7 sample 7 at tt) then run through the
-ramp. The benches use the kit's model unchanged. On the final deck all 30 samples of the three corners ran through, worst
--0.76 % at ss_cold and -0.49 % at ff_hot (-1.15 % there before). The record is cut to one period before
-and one after the step (202 µs): on sample 5 at ff_hot it read -0.4992 %
-against -0.4991 % from the 302 µs record. Runs: ``signoff sim
-signoff/akarel.toml full_scale --samples 10`` (extracted), and the two
-stopped decks run by hand to 5 µs, 2026-12-23.
+``full_scale`` sample 10 at ff_hot (bab9825) and sample 7 at tt (CI run of
+02113c7) stopped with "timestep too small" at inp inside the 1 µs ramp.
+Cause: the kit's PSP impact-ionisation NaN at a wild Newton iterate (a model
+copy with ``swimpact=0`` went through), reached only by this bench, which
+applied -20 mV at t = 0. 10 ns ramp breakpoints (``bench/ramp_steps.inc``,
+kept) did not cure it. Fix: the bridge source stays at zero until 2 µs. Both
+decks then ran through, and all 30 samples at the three corners ran, worst
+-0.76 % (``signoff sim signoff/akarel.toml full_scale --samples 10``,
+extracted). The 202 µs record reads as the old 302 µs one to 0.0001 %.
 
 Planted gain-network fault under extraction
 -------------------------------------------
 
-Once the benches simulate the drawn gain network, the planted slip in the
-netlist alone (one g1 unit 36.85 µm long) no longer reached a bench, and the
-extraction lost its net names, so ``gain_network_codes`` gave no value
-instead of failing. That slip is now caught by LVS in the network's own
-configuration. The fault that moves the gain is the base units' length typed
-47.0 µm for 40.7 µm in the netlist and the layout script alike. Its first try
-left cm unconnected, because the cm label sat 1 µm above the base head and
-fell off the Metal3 riser when the head moved up. The label now sits halfway
-along the riser, and the fault reads -12.6 % at code 0000 and -2.52 % at
-code 0010 at tt. Run: ``signoff run`` on a trial configuration with the
-network bench and the fault, 2026-12-23.
+With the network extracted, the netlist-only g1 slip reached no bench, and the
+unmatched extraction lost its net names, so the row gave no value. Fix: that
+slip is caught by the network's LVS, and the gain fault types the base unit
+47.0 µm in netlist and layout alike (-12.6 % at code 0000, model -2.52 % at
+0010, at tt). Its first try left cm open because the cm label fell off its
+riser; the label now sits mid-riser. Run: a trial configuration with the
+network bench and the fault.
 
 Cost of the extracted blocks
 ----------------------------
 
-The gain network's extraction holds 259 devices, of which 171 are switch
-fingers, and 1134 capacitors, and the output stage's 149 devices. Merged by
-``akarel/merge_fingers.py`` they hold 114 and 44. The merge also drops every
-dummy whose four terminals sit on one net, because the simulator still
-evaluated those at every step: on the step deck at tt the output stage's three
-merged dummy groups cost 13 % (97.9 s without them against 113.1 s).
-Grounding the gain network's 902 couplings under 1 fF saved nothing
-measurable, so the capacitors are kept as Magic writes them. The step deck at
-tt now takes 102.6 CPU seconds against 84.5 s with the input stage alone drawn
-(+21 %, of which about 4 % is the gain network), both decks run at once on the
-same machine (ngspice on the ``step`` decks of ``signoff sim``, 2026-12-23).
+Merged extractions hold 114 devices (gain network) and 44 (output stage). The
+output stage's three merged dummy groups cost 13 % of the step deck, so the
+merge drops dummies on one net. Grounding small couplings saved nothing. The
+step deck at tt takes 102.6 CPU s against 84.5 s with the input stage alone
+drawn, decks run side by side. The CI run of 02113c7 took 243.0 CPU minutes,
+psrr 113 of them (pending item ``ci_cpu_budget``).
 
 Supply rejection at 10 MHz with the output stage drawn
 ------------------------------------------------------
 
-The stretch row ``psrr_10mhz`` fell from 73.4 dB to 49.7 dB at tt (46.3 dB at
-ss_cold) when the benches took the output stage's extraction. The supply
-shields beside the signal tracks give foldp and foldn 74.6 fF and 72.3 fF of
-wiring, and at 10 MHz that 2.3 fF difference to the supply is a differential
-current of about 0.14 µA/V, roughly 1 mV/V at the input through Gm1. The row
-gates nothing and is still met, so the layout is kept. Runs: ``signoff sim
-signoff/akarel.toml psrr_hf`` at the three corners, 2026-12-23.
+``psrr_10mhz`` (stretch) fell from 73.4 to 49.7 dB at tt. foldp and foldn
+carry 74.6 and 72.3 fF of wiring to the supply shields, about 1 mV/V at the
+input at 10 MHz. Still met, so the layout is kept (CI run of 02113c7).

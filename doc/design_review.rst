@@ -197,7 +197,7 @@ Work beyond the specification
        sink drop that follows vdss, and the output PMOS leaves room above the
        folding node (Design notes, Output-stage headroom at every corner). The
        full-scale deck holds its input at zero through the supply ramp
-       (Design notes, Full scale stopped at ff_hot).
+       (Design notes, Full scale stopped in the supply ramp).
      - Bench ``headroom`` (project row ``output_headroom``, at least 50 mV, at
        the three corners and the seven crossings), the model's loop gain at
        gain 100 (project row ``loop_gain``, at least 80 dB), ``full_scale`` at

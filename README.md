@@ -78,7 +78,7 @@ small" inside the supply ramp, so `akarel` ended in SIGNOFF FAIL with every
 other item passed. The other four configurations (`crossings`,
 `gain_network`, `input_stage`, `output_stage`) ended in SIGNOFF PASS.
 The final commit holds the bridge source at zero through the ramp and runs
-the row at the three corners (Design notes, Full scale stopped at ff_hot).
+the row at the three corners (Design notes, Full scale stopped in the supply ramp).
 On that commit, outside CI, the row read -0.63 % to +0.19 % at tt, -0.76 % to
 +0.20 % at ss_cold and -0.49 % to +0.14 % at ff_hot, with every one of the 30
 samples run through (`signoff sim signoff/akarel.toml full_scale --samples
