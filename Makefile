@@ -43,15 +43,16 @@ long-records: setup extracted
 clean:
 	rm -rf build
 
-# bench/edge_steps.inc and bench/ramp_steps.inc are generated: the time points
-# around the chopper clock edges and through the supply ramp
-edge-steps: bench/edge_steps.inc bench/ramp_steps.inc
+# bench/edge_steps.inc and bench/clock_stop_steps.inc are generated: the time
+# points around the chopper clock edges, in every period and in those of the
+# clock-stop bench that run the clock
+edge-steps: bench/edge_steps.inc bench/clock_stop_steps.inc
 
 bench/edge_steps.inc: akarel/edge_steps.py
 	$(PYTHON) -m akarel.edge_steps > $@
 
-bench/ramp_steps.inc: akarel/edge_steps.py
-	$(PYTHON) -m akarel.edge_steps ramp > $@
+bench/clock_stop_steps.inc: akarel/edge_steps.py
+	$(PYTHON) -m akarel.edge_steps clock_stop > $@
 
 layout: build/layout/akarel_input_stage.gds build/layout/akarel_gain_network.gds \
 	build/layout/akarel_output_stage.gds

@@ -148,11 +148,12 @@ def rising_edges(time, wave, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def check_clock(time, ck1, ck2, period=CHOPPER_PERIOD):
+def clock_edges(time, ck1, ck2, period=CHOPPER_PERIOD):
     """Check that the record opens in phase 1 and that ck1 and ck2 never overlap.
 
-    Returns the rising edges of ck1, which start the whole chopper periods.
-    The record may open with ck1 already high.
+    Returns the rising edges of ck1 and those of ck2. Each starts a whole
+    chopper period: phase 1 then phase 2 from a ck1 edge, phase 2 then
+    phase 1 from a ck2 edge. The record may open with ck1 already high.
     """
     high = 0.5 * max(ck1.max(), ck2.max())
     if high <= 0:
@@ -166,10 +167,16 @@ def check_clock(time, ck1, ck2, period=CHOPPER_PERIOD):
     opens_high = ck1[0] > high and ck2[0] < high
     if not opens_high and (starts[0] > 0.05 * period or seconds[0] < starts[0]):
         raise MeasurementError("the record does not open in phase 1 (ck1 and ck2 swapped?)")
-    steps = np.diff(starts)
-    if len(steps) and np.max(np.abs(steps - period)) > 0.01 * period:
-        raise MeasurementError("ck1 period differs from the chopper period")
-    return starts
+    for name, edges in (("ck1", starts), ("ck2", seconds)):
+        steps = np.diff(edges)
+        if len(steps) and np.max(np.abs(steps - period)) > 0.01 * period:
+            raise MeasurementError(f"{name} period differs from the chopper period")
+    return starts, seconds
+
+
+def check_clock(time, ck1, ck2, period=CHOPPER_PERIOD):
+    """As clock_edges, returning the rising edges of ck1 alone."""
+    return clock_edges(time, ck1, ck2, period)[0]
 
 
 # averages
@@ -189,11 +196,16 @@ def window_mean(time, wave, start, stop):
     return integral(t, v) / (stop - start)
 
 
+def period_window(edges, first, periods):
+    """Start and end of whole chopper periods, from clock edge number first of edges."""
+    if first + periods >= len(edges):
+        raise MeasurementError(f"record holds {len(edges)} periods, {first + periods + 1} needed")
+    return edges[first], edges[first + periods]
+
+
 def chopped_mean(time, wave, starts, first, periods):
     """Mean of wave over whole chopper periods, from ck1 rising edge number first."""
-    if first + periods >= len(starts):
-        raise MeasurementError(f"record holds {len(starts)} periods, {first + periods + 1} needed")
-    return window_mean(time, wave, starts[first], starts[first + periods])
+    return window_mean(time, wave, *period_window(starts, first, periods))
 
 
 def sine_amplitude(time, wave, frequency, start, periods):

@@ -11,14 +11,18 @@ from pathlib import Path
 import numpy as np
 
 from akarel.measure import (
-    CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, device_table, phase_margin,
-    read_table, settling_time, sine_amplitude, spice_number, step_overshoot, subcircuit_devices,
+    CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, clock_edges, device_table, period_window,
+    phase_margin, read_table, settling_time, sine_amplitude, spice_number, step_overshoot, subcircuit_devices,
     tian_loop_gain, two_pole_margin, window_mean,
 )
 
 DESIGN_GAIN = {"0000": 20.0, "0010": 100.0, "0100": 200.0, "1111": 320.0}
 STEP_INPUT = 5e-3
 HELD_STEP_AT = 25e-6
+# The chopping benches measure from ck2's first rising edge, 25 us after the
+# supply ramp starts, and a step's after-window opens 24.6 us after the step:
+# windows 25 to 75 us later read the same gain to 1e-4 % and offset to
+# 1e-4 uV (design notes, Simulator settings for a two-core CI).
 
 
 def run_dir():
@@ -44,37 +48,45 @@ def transient(name, extra=()):
     return table, time, out, vin
 
 
-def step_gain(time, out, vin, starts, before, after, periods=2):
-    """Gain from the change of the chopper-averaged input to that of the output."""
-    out_change = chopped_mean(time, out, starts, after, periods) - chopped_mean(time, out, starts, before, periods)
-    in_change = chopped_mean(time, vin, starts, after, periods) - chopped_mean(time, vin, starts, before, periods)
+def step_gain(time, out, vin, before, after):
+    """Gain from the change of the input's mean to that of the output's, each
+    over a window of whole chopper periods (start, stop)."""
+    out_change = window_mean(time, out, *after) - window_mean(time, out, *before)
+    in_change = window_mean(time, vin, *after) - window_mean(time, vin, *before)
     if abs(in_change) < 1e-4:
         raise MeasurementError(f"input moved by only {in_change * 1e3:.3g} mV")
     return out_change / in_change, in_change
+
+
+def step_windows(table, time):
+    """The whole period from ck2's first rising edge, before a step at 75.5 us,
+    and the one from ck1's second rising edge, at 100.1 us, after it."""
+    starts, seconds = clock_edges(time, table["v(ck1)"], table["v(ck2)"])
+    return period_window(seconds, 0, 1), period_window(starts, 1, 1)
 
 
 # benches
 
 def step():
     table, time, out, vin = transient("step.txt")
-    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    gain, in_change = step_gain(time, out, vin, starts, before=0, after=3)
+    gain, in_change = step_gain(time, out, vin, *step_windows(table, time))
     return {"out_step_mv": gain * STEP_INPUT * 1e3, "in_step_mv": in_change * 1e3, "gain": gain}
 
 
 def offset():
     table, time, out, vin = transient("offset.txt")
-    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
+    _, seconds = clock_edges(time, table["v(ck1)"], table["v(ck2)"])
     # The offset that CH1 drives across the bridge is the amplifier's own,
     # so v(inp, inn) is printed beside the figure and not subtracted.
-    mean_out = chopped_mean(time, out, starts, 1, 8)
-    window = (time >= starts[1]) & (time <= starts[9])
+    start, stop = period_window(seconds, 0, 8)
+    mean_out = window_mean(time, out, start, stop)
+    window = (time >= start) & (time <= stop)
     mid = supply() / 2
     swing = max(np.max(np.abs(table["v(outp)"][window] - mid)), np.max(np.abs(table["v(outn)"][window] - mid)))
     return {
         "vos_uv": abs(mean_out) / DESIGN_GAIN["0010"] * 1e6,
         "vos_signed_uv": mean_out / DESIGN_GAIN["0010"] * 1e6,
-        "vin_uv": chopped_mean(time, vin, starts, 1, 8) * 1e6,
+        "vin_uv": window_mean(time, vin, start, stop) * 1e6,
         "ripple_mv": (np.max(out[window]) - np.min(out[window])) * 1e3,
         "swing_v": swing,
     }
@@ -99,29 +111,29 @@ def gm_ratio():
 
 def gain():
     table, time, out, vin = transient("gain.txt")
-    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    measured, _ = step_gain(time, out, vin, starts, before=0, after=3)
+    measured, _ = step_gain(time, out, vin, *step_windows(table, time))
     return {"gain": measured, "error_pct": (measured / DESIGN_GAIN["0010"] - 1) * 100}
 
 
 def psrr():
     table, time, out, vin = transient("psrr.txt", extra=["v(sup)"])
-    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    ripple = sine_amplitude(time, table["v(sup)"], 1e3, starts[1], 2)
-    output = sine_amplitude(time, out, 1e3, starts[1], 2)
+    _, seconds = clock_edges(time, table["v(ck1)"], table["v(ck2)"])
+    start = seconds[0]
+    ripple = sine_amplitude(time, table["v(sup)"], 1e3, start, 2)
+    output = sine_amplitude(time, out, 1e3, start, 2)
     referred = output / DESIGN_GAIN["0010"]
     return {
         "psrr_db": 20 * math.log10(ripple / referred),
         "supply_ripple_mv": ripple * 1e3,
-        "vin_ripple_uv": sine_amplitude(time, vin, 1e3, starts[1], 2) * 1e6,
+        "vin_ripple_uv": sine_amplitude(time, vin, 1e3, start, 2) * 1e6,
     }
 
 
 def current():
     table = read_table(run_dir() / "current.txt", ["i(vsense)", "v(ck1)", "v(ck2)"])
     time = table["scale"]
-    starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-    return {"idd_ua": chopped_mean(time, table["i(vsense)"], starts, 1, 2) * 1e6}
+    _, seconds = clock_edges(time, table["v(ck1)"], table["v(ck2)"])
+    return {"idd_ua": window_mean(time, table["i(vsense)"], *period_window(seconds, 0, 2)) * 1e6}
 
 
 def noise():
@@ -211,11 +223,15 @@ def full_scale():
     worst = 0.0
     for code in ("0100", "1111"):
         table, time, out, vin = transient(f"full_scale_{code}.txt")
+        # whole periods from ck1's edges at 50.1 and 150.1 us: at full scale the
+        # first phase 2 after a change settles more slowly than the gain
+        # bench's, so these windows keep a whole period before each
         starts = check_clock(time, table["v(ck1)"], table["v(ck2)"])
-        measured, _ = step_gain(time, out, vin, starts, before=0, after=2, periods=1)
+        before, after = period_window(starts, 0, 1), period_window(starts, 2, 1)
+        measured, _ = step_gain(time, out, vin, before, after)
         error = (measured / DESIGN_GAIN[code] - 1) * 100
         figures[f"error_{code}_pct"] = error
-        figures[f"out_{code}_v"] = chopped_mean(time, out, starts, 2, 1)
+        figures[f"out_{code}_v"] = window_mean(time, out, *after)
         if abs(error) > abs(worst):
             worst = error
     figures["error_pct"] = worst
@@ -263,7 +279,7 @@ def clock_stop():
     stopped = (time > 200e-6) & (time < restart)
     mid = supply() / 2
     deviation = max(np.max(np.abs(table["v(outp)"][stopped] - mid)), np.max(np.abs(table["v(outn)"][stopped] - mid)))
-    gain, _ = step_gain(time, out, vin, starts, before=0, after=3)
+    gain, _ = step_gain(time, out, vin, period_window(starts, 0, 2), period_window(starts, 3, 2))
     return {"stopped_dev_mv": deviation * 1e3, "out_step_mv": gain * STEP_INPUT * 1e3}
 
 

@@ -2,9 +2,9 @@
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/clock.inc
-* A wild Newton iterate in the supply ramp can make the kit's PSP model NaN,
-* so the ramp is stepped every 10 ns.
-.include $ROOT/bench/ramp_steps.inc
+* KLU steps through the same time points as Sparse in less time, and this
+* deck solves no operating point, where KLU once failed
+.options klu
 .param g0=0 g1=0 g2=1 g3=0
 .param vstep=20m
 * The supply ramps up from zero, so no operating point is needed.
@@ -13,6 +13,8 @@ een ens 0 sup 0 1
 * The input is half of vs, so vs = 20 mV gives 2 V out at gain 200.
 * vs stays at zero through the supply ramp, because a full-scale input there
 * drove the kit's PSP model to NaN in some mismatch samples.
+* before the step: 50.1 to 100.1 us; after it: 150.1 to 200.1 us, because at
+* full scale the first phase 2 after a change is 0.3 % short (design notes)
 vs bx 0 pwl(0 0 2u 0 3u {-vstep} 100.5u {-vstep} 100.51u {vstep})
 xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 .control

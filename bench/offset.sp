@@ -2,6 +2,9 @@
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/clock.inc
+* KLU steps through the same time points as Sparse in less time, and this
+* deck solves no operating point, where KLU once failed
+.options klu
 .param g0=0 g1=1 g2=0 g3=0
 * The supply ramps up from zero, so no operating point is needed.
 vsup sup 0 pwl(0 0 1u {vdd})
@@ -12,7 +15,7 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2
-tran 250n 502u uic
+tran 250n 426u uic
 wrdata offset.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end

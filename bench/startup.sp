@@ -1,8 +1,14 @@
 * Akarel start-up from a supply ramp, clocks static in phase 1
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
+* KLU steps through the same time points as Sparse in less time; the
+* operating point that it solves is at zero supply
+.options klu
 .param g0=0 g1=1 g2=0 g3=0
 .param ramp=1u
+* the ramp and 300 us after it, at either ramp
+.param tend={ramp+300u}
+.csparam tend={tend}
 vsup sup 0 pwl(0 0 {ramp} {vdd})
 * en and ck1 follow the supply, as pins tied high on the die would
 een ens 0 sup 0 1
@@ -14,8 +20,7 @@ xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 set wr_vecnames
 set wr_singlescale
 save vsense#branch outp outn sup
-* long enough for the 1 ms ramp and 300 us after it
-tran 250n 1.3m
+tran 250n $&tend
 wrdata startup.txt i(vsense) v(outp) v(outn) v(sup)
 .endc
 .end

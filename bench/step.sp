@@ -2,18 +2,22 @@
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/clock.inc
+* KLU steps through the same time points as Sparse in less time, and this
+* deck solves no operating point, where KLU once failed
+.options klu
 .param g0=0 g1=1 g2=0 g3=0
 * The supply ramps up from zero, so no operating point is needed.
 vsup sup 0 pwl(0 0 1u {vdd})
 een ens 0 sup 0 1
 * The series source moves v(inp, inn) by about half its value.
-vs bx 0 pwl(0 0 150.5u 0 150.51u -10m)
+* before the step: 25.1 to 75.1 us; after it: 100.1 to 150.1 us
+vs bx 0 pwl(0 0 75.5u 0 75.51u -10m)
 xdut vdd 0 inp inn outp outn ck1 ck2 en g0 g1 g2 g3 akarel_cfia
 .control
 set wr_vecnames
 set wr_singlescale
 save outp outn inp inn ck1 ck2
-tran 250n 302u uic
+tran 250n 151u uic
 wrdata step.txt v(outp) v(outn) v(inp) v(inn) v(ck1) v(ck2)
 .endc
 .end

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from akarel.edge_steps import WINDOWS_NS, breakpoints, deck, ramp_deck
+from akarel.edge_steps import WINDOWS_NS, breakpoints, deck, stop_breakpoints, stop_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -54,12 +54,19 @@ def test_bench_clocks_have_the_period_and_edges_the_windows_assume():
     assert sources == 4
 
 
-def test_committed_ramp_include_is_the_generator_output():
-    assert (ROOT / "bench" / "ramp_steps.inc").read_text() == ramp_deck()
+def test_committed_clock_stop_include_is_the_generator_output():
+    assert (ROOT / "bench" / "clock_stop_steps.inc").read_text() == stop_deck()
 
 
-def test_ramp_is_stepped_every_10_ns_through_the_supply_ramp():
-    # bench/full_scale.sp ramps the supply from 0 to vdd in 1 us
-    assert re.search(r"^vsup sup 0 pwl\(0 0 1u \{vdd\}\)$", (ROOT / "bench" / "full_scale.sp").read_text(), re.M)
-    times = [int(t) for t in re.findall(r"(\d+)n 0", ramp_deck())]
-    assert times == list(range(0, 1001, 10))
+def test_clock_stop_steps_cover_the_running_clock_only():
+    # bench/clock_stop.sp runs its clock to 200 us and again from 1.2 ms to the
+    # end of its record; the windows repeat the every-period ones there only
+    text = (ROOT / "bench" / "clock_stop.sp").read_text()
+    assert re.search(r"^vrun run 0 pwl\(0 1 199\.99u 1 200u 0 1\.2m 0 1\.20001m 1\)$", text, re.M)
+    assert re.search(r"^tran 250n 1\.502m uic$", text, re.M)
+    times = stop_breakpoints()
+    assert times == sorted(times)
+    assert [t for t in times if t < 200_000] == [p * 50_000 + t for p in range(4) for t in breakpoints()[:-1]]
+    assert not [t for t in times if 200_000 <= t < 1_200_000]
+    assert [t - 1_200_000 for t in times if 1_200_000 <= t < 1_250_000] == breakpoints()[:-1]
+    assert max(times) > 1_502_000

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from akarel.measure import (
-    MeasurementError, check_clock, chopped_mean, phase_margin, read_table,
+    MeasurementError, check_clock, chopped_mean, clock_edges, period_window, phase_margin, read_table,
     settling_time, sine_amplitude, spice_number, step_overshoot, two_pole_margin, window_mean,
 )
 from conftest import chopper_clock, write_record
@@ -61,6 +61,25 @@ def test_chopped_square_gives_its_offset():
     wave = offset + trapezoid(time, 0.05)
     starts = check_clock(time, ck1, ck2)
     assert chopped_mean(time, wave, starts, 3, 8) == pytest.approx(offset, abs=2e-5)
+
+
+def test_period_from_ck2_edge_gives_the_offset():
+    # phase 2 then phase 1 is as whole a period as phase 1 then phase 2
+    time = uneven_time(152e-6, 20000)
+    ck1, ck2 = chopper_clock(time)
+    offset = -2e-3
+    wave = offset + trapezoid(time, 0.05)
+    _, seconds = clock_edges(time, ck1, ck2)
+    assert seconds[0] == pytest.approx(25.1e-6, abs=1e-8)
+    assert window_mean(time, wave, *period_window(seconds, 0, 2)) == pytest.approx(offset, abs=2e-5)
+
+
+def test_ck2_off_the_chopper_period_fails():
+    time = uneven_time(300e-6, 20000)
+    ck1, ck2 = chopper_clock(time)
+    ck2 = np.where((time > 125e-6) & (time < 150e-6), 0.0, ck2)
+    with pytest.raises(MeasurementError, match="ck2 period"):
+        clock_edges(time, ck1, ck2)
 
 
 def test_swapped_clock_fails():

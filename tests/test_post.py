@@ -86,7 +86,7 @@ def square(time, amplitude):
 
 def test_offset_of_chopped_square(run_dir):
     # 3 mV mean output at gain 100 is 30 uV; the input record is not subtracted
-    chopped_record(run_dir / "offset.txt", 502e-6,
+    chopped_record(run_dir / "offset.txt", 426e-6,
                    lambda t: 3e-3 + square(t, 0.1), lambda t: 40e-6 + 0 * t)
     figures = post.offset()
     assert figures["vos_uv"] == pytest.approx(30.0, rel=5e-3)
@@ -95,14 +95,14 @@ def test_offset_of_chopped_square(run_dir):
 
 
 def test_negative_offset_reads_as_magnitude(run_dir):
-    chopped_record(run_dir / "offset.txt", 502e-6, lambda t: -2e-3 + square(t, 0.1), lambda t: 0 * t)
+    chopped_record(run_dir / "offset.txt", 426e-6, lambda t: -2e-3 + square(t, 0.1), lambda t: 0 * t)
     figures = post.offset()
     assert figures["vos_uv"] == pytest.approx(20.0, rel=5e-3)
     assert figures["vos_signed_uv"] == pytest.approx(-20.0, rel=5e-3)
 
 
 def test_offset_with_swapped_clock_fails(run_dir):
-    chopped_record(run_dir / "offset.txt", 502e-6, lambda t: 3e-3 + square(t, 0.1),
+    chopped_record(run_dir / "offset.txt", 426e-6, lambda t: 3e-3 + square(t, 0.1),
                    lambda t: 0 * t, swapped=True)
     with pytest.raises(MeasurementError, match="phase 1"):
         post.offset()
@@ -112,25 +112,25 @@ def test_step_is_referred_to_measured_input(run_dir):
     # the bridge source moved the input by 4.9 mV and the output by 490 mV:
     # a gain of 100, so 500 mV for a 5 mV step
     def vin(t):
-        return np.where(t > 150.5e-6, 4.9e-3, 0.0)
+        return np.where(t > 75.5e-6, 4.9e-3, 0.0)
 
-    chopped_record(run_dir / "step.txt", 302e-6, lambda t: 100 * vin(t) + square(t, 0.05), vin)
+    chopped_record(run_dir / "step.txt", 151e-6, lambda t: 100 * vin(t) + square(t, 0.05), vin)
     figures = post.step()
     assert figures["out_step_mv"] == pytest.approx(500.0, rel=1e-4)
     assert figures["in_step_mv"] == pytest.approx(4.9, rel=1e-4)
 
 
 def test_step_with_swapped_clock_fails(run_dir):
-    chopped_record(run_dir / "step.txt", 302e-6, lambda t: 0 * t, lambda t: 0 * t, swapped=True)
+    chopped_record(run_dir / "step.txt", 151e-6, lambda t: 0 * t, lambda t: 0 * t, swapped=True)
     with pytest.raises(MeasurementError):
         post.step()
 
 
 def test_gain_error(run_dir):
     def vin(t):
-        return np.where(t > 150.5e-6, 5e-3, -5e-3)
+        return np.where(t > 75.5e-6, 5e-3, -5e-3)
 
-    chopped_record(run_dir / "gain.txt", 302e-6, lambda t: 101.0 * vin(t), vin)
+    chopped_record(run_dir / "gain.txt", 151e-6, lambda t: 101.0 * vin(t), vin)
     assert post.gain()["error_pct"] == pytest.approx(1.0, rel=1e-3)
 
 
@@ -139,7 +139,7 @@ def test_psrr_of_known_ripple(run_dir):
     def supply(t):
         return 3.3 + 15e-3 * np.sin(2 * math.pi * 1e3 * t)
 
-    chopped_record(run_dir / "psrr.txt", 2.102e-3,
+    chopped_record(run_dir / "psrr.txt", 2.026e-3,
                    lambda t: 1.5e-3 * np.sin(2 * math.pi * 1e3 * t + 1.0) + square(t, 0.05),
                    lambda t: 0 * t, extra={"v(sup)": supply})
     assert post.psrr()["psrr_db"] == pytest.approx(60.0, abs=0.01)
