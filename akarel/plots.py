@@ -19,6 +19,8 @@ from akarel import model  # noqa: E402
 from akarel.measure import MeasurementError, phase_margin, read_table, tian_loop_gain  # noqa: E402
 
 OUT = Path("doc")
+# the netlists of the whole-amplifier benches
+EXTRACTED = "input stage, gain network and output stage extracted; the rest schematic"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
@@ -34,7 +36,7 @@ def step_plot(folder):
     bottom.plot(time, out, color="tab:red", linewidth=0.8)
     bottom.set_ylabel("v(outp, outn) (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title("5 mV bridge step at gain 100, tt\ninput stage extracted, other blocks schematic", fontsize=10)
+    top.set_title("5 mV bridge step at gain 100, tt\n" + EXTRACTED, fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "step_tt.png", dpi=90)
 
@@ -53,7 +55,7 @@ def loop_plot(folder):
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     top.set_title(f"loop gain at gain 20, tt: {crossover / 1e3:.0f} kHz, {margin:.1f} deg\n"
-                  "input stage extracted, other blocks schematic", fontsize=10)
+                  + EXTRACTED, fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "loop_tt.png", dpi=90)
 
@@ -91,7 +93,7 @@ def noise_plot(folder, blocks):
     axis.plot([20e3], [transistor], "ko", label="transistors, .noise held")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
-    finish(figure, axis, "input-referred noise at gain 100, tt\nmodel from the block benches; input stage extracted",
+    finish(figure, axis, "input-referred noise at gain 100, tt\nmodel from the block benches; three blocks extracted",
            "noise_tt.png")
 
 

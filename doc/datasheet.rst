@@ -18,11 +18,9 @@ and shorted dummies dropped) and the bias, CMFB and clock driver from their
 schematics. "Schematic" figures run one block's bench on its
 schematic alone. "Model" figures come from the behavioural model, whose
 parameters the model bench simulates at the same corner. Unless another run
-is named, every figure comes from the sign-off run that CI made in a fresh
-clone on 2026-12-23 (commit 02113c7), which the README's tables also come
-from. That run failed only its full-scale row, so the full-scale figures come
-from ``signoff sim signoff/akarel.toml full_scale --samples 10`` on the final
-deck (extracted, same day).
+is named, every figure and plot comes from the sign-off run that CI made in a
+fresh clone on 2026-12-24 (commit d47ffe6), which the README's tables also
+come from.
 
 Pins
 ----
@@ -175,7 +173,7 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - extracted
      - headroom
    * - supply rejection at 1 kHz, chopping, 10 samples
-     - 127.0 to 151.0 dB
+     - 127.0 to 155.8 dB
      -
      -
      - extracted

@@ -284,11 +284,12 @@ Full scale stopped in the supply ramp
 02113c7) stopped with "timestep too small" at inp inside the 1 µs ramp.
 Cause: the kit's PSP impact-ionisation NaN at a wild Newton iterate (a model
 copy with ``swimpact=0`` went through), reached only by this bench, which
-applied -20 mV at t = 0. 10 ns ramp breakpoints (``bench/ramp_steps.inc``,
-kept) did not cure it. Fix: the bridge source stays at zero until 2 µs. Both
-decks then ran through, and all 30 samples at the three corners ran, worst
--0.76 % (``signoff sim signoff/akarel.toml full_scale --samples 10``,
-extracted). The 202 µs record reads as the old 302 µs one to 0.0001 %.
+applied -20 mV at t = 0. 10 ns ramp breakpoints did not cure it, and were
+later dropped (CPU time back within the budget). Fix: the bridge source stays
+at zero until 2 µs. Both decks then ran through, and all 30 samples at the
+three corners ran, worst -0.76 % (``signoff sim signoff/akarel.toml
+full_scale --samples 10``, extracted; the same in the CI run of d47ffe6). The
+202 µs record reads as the old 302 µs one to 0.0001 %.
 
 Planted gain-network fault under extraction
 -------------------------------------------
@@ -309,7 +310,35 @@ output stage's three merged dummy groups cost 13 % of the step deck, so the
 merge drops dummies on one net. Grounding small couplings saved nothing. The
 step deck at tt takes 102.6 CPU s against 84.5 s with the input stage alone
 drawn, decks run side by side. The CI run of 02113c7 took 243.0 CPU minutes,
-psrr 113 of them (pending item ``ci_cpu_budget``).
+psrr 113 of them; the next note brings it back within the budget.
+
+CPU time back within the budget
+-------------------------------
+
+Failure: the CI run of 02113c7 took 243.0 CPU minutes against 180, and full
+scale at three corners added about 40 more. Cause: about 0.2 CPU minutes a
+chopper period, mostly device evaluation (78 % of the solve time in a gain
+deck) through the clock driver's edges, about 780 time points an edge group,
+and psrr alone runs 420 periods. ``trtol=7`` stopped psrr sample 1 and offset
+sample 10 at ck2's rising edge ("timestep too small", the PSP NaN), so
+``trtol=2`` stays. Fixes, each run outside CI on the decks of 02113c7:
+
+- KLU in every transient deck that needs no operating point (start-up's is at
+  zero supply): the same time points, gain and offset equal to 1e-6 % and
+  0.0000 µV, psrr within 0.4 dB, 14 to 25 % less CPU, start-up 2.5 times less.
+- Windows from ck2's first rising edge at 25.1 µs: gain and step records
+  151 µs (one whole period each side, the after-window 24.6 µs past the
+  step), offset 426 µs, psrr 2.026 ms, current 126 µs. On the records of
+  02113c7 gain moved by at most 6e-5 %, offset by 4e-5 µV, psrr by 0.4 dB
+  (worst sample unchanged), current by 2e-5 µA. Full scale keeps 202 µs: at
+  ±2 V the first phase 2 after a change reads 0.35 % low (tt sample 5, code
+  1111, -0.83 % against -0.62 %).
+- Start-up runs to 300 µs past its ramp, clock_stop keeps breakpoints only
+  while its clock runs, and full scale drops its ramp breakpoints (10 samples
+  at tt read as before, -0.62989 %).
+
+Run: the CI run of d47ffe6 (2026-12-24) passed in 2744 s and 175.3 CPU
+minutes; psrr took about 70 of them, full scale 48, offset 15, gain 13.
 
 Supply rejection at 10 MHz with the output stage drawn
 ------------------------------------------------------

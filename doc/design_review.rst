@@ -78,9 +78,10 @@ Plan review
      - The bench CPU table did not add up.
      - moderate
      - Transient benches start from a supply ramp; the step, offset, psrr
-       and gain benches measure from one chopper period after it (three to
-       four in the plan, cut once the records showed the amplifier settled in
-       its first period); the table is corrected from measured times.
+       and gain benches measure from ck2's first rising edge, half a chopper
+       period after it (three to four periods in the plan, cut once the
+       records showed the amplifier settled within them; full scale waits a
+       whole period); the table is corrected from measured times.
      - CPU time per bench in the design notes, and ``.ci/run`` prints its CPU
        minutes beside its wall time. The CI run of commit e03d67e in a fresh
        clone took 161.7 CPU minutes against the budget of 180, with 250 ns
@@ -90,8 +91,10 @@ Plan review
        commit 154d19a, with the model bench at three corners and a third
        planted fault, took 128.7 CPU minutes and 2030 s. The CI run of commit
        02113c7, with three drawn blocks and full scale at every corner, took
-       243.0 CPU minutes and 4088 s, over the budget (pending item
-       ``ci_cpu_budget``). Open.
+       243.0 CPU minutes and 4088 s, over the budget. With KLU, measuring
+       windows from ck2's first edge and shorter start-up records, the CI run
+       of commit d47ffe6 took 175.3 CPU minutes and 2744 s (Design notes, CPU
+       time back within the budget). Closed.
    * - R8
      - One gate per gain branch with all centres joined left half of each off
        branch in circuit (code 0010 gave 152).

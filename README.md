@@ -22,7 +22,8 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made in a
-fresh clone on 2026-12-23 (commit 02113c7), at tt (3.3 V, 27 °C), ss_cold (ss,
+fresh clone on 2026-12-24 (commit d47ffe6), which ended in SIGNOFF PASS in all
+five configurations, at tt (3.3 V, 27 °C), ss_cold (ss,
 3.0 V, -20 °C, wcs passives) and ff_hot (ff, 3.6 V, 105 °C, bcs passives).
 Rows marked "extracted" simulate the whole amplifier with the input stage, the
 gain network and the output stage extracted from their layouts (Magic,
@@ -36,7 +37,7 @@ worst over the corners and mismatch samples that the row runs.
 | input noise at 20 kHz, gain 100, estimate from .noise | ≤ 60 nV/rtHz | 33.6 | 36.3 (ff_hot) | noise | extracted | met |
 | residual offset, 10 samples | ≤ 30 µV | 0.10 to 2.34 | 2.34 (tt sample 10) | offset | extracted | met |
 | gain error at code 100, 8 samples a corner | ±1.5 % | -0.46 to -0.005 | -0.58 (ss_cold sample 5) | gain | extracted | met |
-| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 127.0 to 151.0 | 127.0 (tt sample 2) | psrr | extracted | met |
+| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 127.0 to 155.8 | 127.0 (tt sample 2) | psrr | extracted | met |
 | phase margin at gain 20 | ≥ 55° | 72.8 | 69.8 (ff_hot) | loop | extracted | met |
 | supply current | ≤ 120 µA | 86.3 | tt only | current | extracted | met |
 | supply rejection at 10 MHz (stretch) | ≥ 40 dB | 49.7 | 46.3 (ss_cold) | psrr_hf | extracted | met |
@@ -52,7 +53,7 @@ Rows of the project, each guarding a finding of the design review
 
 | row | limit | tt | worst (where) | bench | netlist | state |
 |---|---|---|---|---|---|---|
-| full-scale gain error, codes 0100 and 1111, 10 samples a corner | ±1.5 % | -0.63 to +0.19 | -0.76 (ss_cold sample 5) | full_scale | extracted | met outside CI, see below |
+| full-scale gain error, codes 0100 and 1111, 10 samples a corner | ±1.5 % | -0.63 to +0.19 | -0.76 (ss_cold sample 5) | full_scale | extracted | met |
 | output-stage headroom, smallest vds - vdss | ≥ 50 mV | 98.2 | 74.3 (ff_hot) | headroom | extracted | met |
 | the same at the seven crossings | ≥ 50 mV | 96.9 to 99.5 (tt_bcs, tt_wcs) | 73.3 (ff_hot_wcs) | headroom | extracted | met |
 | DC loop gain at gain 100 | ≥ 80 dB | 86.8 | 86.2 (ss_cold) | model | model, extracted | met |
@@ -72,17 +73,10 @@ Rows of the project, each guarding a finding of the design review
 | bias output currents against design | ±30 % | -7.5 | -28.3 (ss_cold) | bias_outputs | schematic | met |
 | bias start-up and restart after en | ≤ 20 µs | 4.9 | 5.8 (ss_cold, 1 µs ramp) | bias_startup | schematic | met |
 
-That run did not pass. Its full-scale row ran at tt only, because the row
-named no corners, and sample 7 there stopped at 285 ns with "timestep too
-small" inside the supply ramp, so `akarel` ended in SIGNOFF FAIL with every
-other item passed. The other four configurations (`crossings`,
-`gain_network`, `input_stage`, `output_stage`) ended in SIGNOFF PASS.
-The final commit holds the bridge source at zero through the ramp and runs
-the row at the three corners (Design notes, Full scale stopped in the supply ramp).
-On that commit, outside CI, the row read -0.63 % to +0.19 % at tt, -0.76 % to
-+0.20 % at ss_cold and -0.49 % to +0.14 % at ff_hot, with every one of the 30
-samples run through (`signoff sim signoff/akarel.toml full_scale --samples
-10`, extracted, 2026-12-23). The whole of `.ci/run` was not run again on it.
+Full scale runs at the three corners with 10 samples each: -0.49 % to
++0.14 % at ff_hot, where the loop gain is least, and -0.76 % to +0.20 % at
+ss_cold, where the swing is least. Its bridge source stays at zero through the
+supply ramp (Design notes, Full scale stopped in the supply ramp).
 
 The output stage's sinks and cascodes now run in weak inversion with a sink
 drop that follows their saturation voltage, so the cascodes that sat in
@@ -110,13 +104,16 @@ tt, run outside CI), a g1 unit's length typed in the netlist alone
 and crossed chopper clocks in the input stage's layout script
 (`tests/faults/crossed_chopper_clocks.patch`, caught by LVS).
 
-The CI run took 4088 s of wall time with at most four simulations at once on
-eight cores, and 243.0 CPU minutes, over the 180 CPU minutes that a two-core
-machine can finish within two hours (pending item `ci_cpu_budget`). The two
-new extractions cost about 21 % on every transient: the step deck at tt took
-102.6 CPU seconds against 84.5 s with the input stage alone drawn (Design
-notes, Cost of the extracted blocks). The pending list (`signoff/pending`)
-also holds the model's CH1 injection term and its chopped supply rejection at
+The CI run took 2744 s of wall time with at most four simulations at once on
+eight cores, and 175.3 CPU minutes, within the 180 CPU minutes that a two-core
+machine can finish in two hours; summed over their runs, psrr took about 70
+minutes and full scale 48. The extractions of the gain network and the output
+stage cost about 21 % on every transient against the input stage alone drawn (Design notes, Cost of the extracted blocks). The run
+before, of commit 02113c7, took 243.0 CPU minutes; the transient decks now
+solve with KLU, the chopping benches measure from the clock's first phase-2
+edge, and start-up runs 300 µs past its ramp (Design notes, CPU time back
+within the budget). The pending list (`signoff/pending`)
+holds the model's CH1 injection term and its chopped supply rejection at
 1 kHz, which it does not yet predict.
 
 ## Using the design
