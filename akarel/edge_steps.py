@@ -57,10 +57,8 @@ def deck():
 
 
 def stop_breakpoints():
-    times = []
-    for period in RUNNING_PERIODS:
-        times.extend(period * PERIOD_NS + t for t in breakpoints()[:-1])
-    return times
+    one_period = breakpoints()[:-1]
+    return [period * PERIOD_NS + t for period in RUNNING_PERIODS for t in one_period]
 
 
 def stop_deck():

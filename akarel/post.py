@@ -19,10 +19,6 @@ from akarel.measure import (
 DESIGN_GAIN = {"0000": 20.0, "0010": 100.0, "0100": 200.0, "1111": 320.0}
 STEP_INPUT = 5e-3
 HELD_STEP_AT = 25e-6
-# The chopping benches measure from ck2's first rising edge, 25 us after the
-# supply ramp starts, and a step's after-window opens 24.6 us after the step:
-# windows 25 to 75 us later read the same gain to 1e-4 % and offset to
-# 1e-4 uV (design notes, Simulator settings for a two-core CI).
 
 
 def run_dir():
@@ -60,7 +56,12 @@ def step_gain(time, out, vin, before, after):
 
 def step_windows(table, time):
     """The whole period from ck2's first rising edge, before a step at 75.5 us,
-    and the one from ck1's second rising edge, at 100.1 us, after it."""
+    and the one from ck1's second rising edge, at 100.1 us, after it.
+
+    The chopping benches measure from ck2's first rising edge, 25 us after the
+    supply ramp starts: windows 25 to 75 us later read the same gain to 1e-4 %
+    and offset to 1e-4 uV (design notes, CPU time back within the budget).
+    """
     starts, seconds = clock_edges(time, table["v(ck1)"], table["v(ck2)"])
     return period_window(seconds, 0, 1), period_window(starts, 1, 1)
 

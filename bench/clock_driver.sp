@@ -4,9 +4,7 @@
 
 * The RC delay nodes are stiff, and the default truncation tolerance steps past them by up to 15 ns.
 .option trtol=1
-* KLU steps through the same time points as Sparse in less time, and this
-* deck solves no operating point, where KLU once failed
-.options klu
+.include $ROOT/bench/transient_solver.inc
 
 * Supplies and inputs ramp up over 1 us from an all-zero start (uic), because the
 * latches' operating point does not converge at ss_cold.

@@ -10,9 +10,7 @@ vck2p ck2p 0 pulse(0 {vdd} 25.1u 10n 10n 24.79u 50u)
 * fine time steps through each edge group while the clock runs; the deck runs
 * at a 250 ns largest step
 .include $ROOT/bench/clock_stop_steps.inc
-* KLU steps through the same time points as Sparse in less time, and this
-* deck solves no operating point, where KLU once failed
-.options klu
+.include $ROOT/bench/transient_solver.inc
 * the clock stops low from 200 us to 1.2 ms, inside a gap
 vrun run 0 pwl(0 1 199.99u 1 200u 0 1.2m 0 1.20001m 1)
 bck1 ck1s 0 v = v(ck1p) * v(run)

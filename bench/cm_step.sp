@@ -1,9 +1,7 @@
 * Akarel common-mode current step on both outputs, taken out by the CMFB, choppers held
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
-* KLU steps through the same time points as Sparse in less time, and this
-* deck solves no operating point, where KLU once failed
-.options klu
+.include $ROOT/bench/transient_solver.inc
 .param g0=1 g1=1 g2=1 g3=1
 * The supply ramps up from zero, so no operating point is needed.
 vsup sup 0 pwl(0 0 1u {vdd})

@@ -2,9 +2,7 @@
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/clock.inc
-* KLU steps through the same time points as Sparse in less time, and this
-* deck solves no operating point, where KLU once failed
-.options klu
+.include $ROOT/bench/transient_solver.inc
 .param g0=0 g1=1 g2=0 g3=0
 * The supply ramps up from zero, so no operating point is needed.
 vsup sup 0 pwl(0 0 1u {vdd})

@@ -1,9 +1,7 @@
 * Akarel gain-20 step with the choppers held, to set beside the loop's phase margin
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
-* KLU steps through the same time points as Sparse in less time, and this
-* deck solves no operating point, where KLU once failed
-.options klu
+.include $ROOT/bench/transient_solver.inc
 .param g0=0 g1=0 g2=0 g3=0
 * The supply ramps up from zero, so no operating point is needed.
 vsup sup 0 pwl(0 0 1u {vdd})

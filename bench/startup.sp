@@ -1,9 +1,7 @@
 * Akarel start-up from a supply ramp, clocks static in phase 1
 .include $ROOT/circuit/akarel_cfia.sp
 .include $ROOT/bench/fixture.inc
-* KLU steps through the same time points as Sparse in less time; the
-* operating point that it solves is at zero supply
-.options klu
+.include $ROOT/bench/transient_solver.inc
 .param g0=0 g1=1 g2=0 g3=0
 .param ramp=1u
 * the ramp and 300 us after it, at either ramp

@@ -323,9 +323,10 @@ and psrr alone runs 420 periods. ``trtol=7`` stopped psrr sample 1 and offset
 sample 10 at ck2's rising edge ("timestep too small", the PSP NaN), so
 ``trtol=2`` stays. Fixes, each run outside CI on the decks of 02113c7:
 
-- KLU in every transient deck that needs no operating point (start-up's is at
-  zero supply): the same time points, gain and offset equal to 1e-6 % and
-  0.0000 µV, psrr within 0.4 dB, 14 to 25 % less CPU, start-up 2.5 times less.
+- KLU (``bench/transient_solver.inc``) in every transient deck that needs no
+  operating point (start-up's is at zero supply): the same time points, gain
+  and offset equal to 1e-6 % and 0.0000 µV, psrr within 0.4 dB, 14 to 25 %
+  less CPU, start-up 2.5 times less.
 - Windows from ck2's first rising edge at 25.1 µs: gain and step records
   151 µs (one whole period each side, the after-window 24.6 µs past the
   step), offset 426 µs, psrr 2.026 ms, current 126 µs. On the records of

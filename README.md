@@ -114,7 +114,9 @@ solve with KLU, the chopping benches measure from the clock's first phase-2
 edge, and start-up runs 300 µs past its ramp (Design notes, CPU time back
 within the budget). The pending list (`signoff/pending`)
 holds the model's CH1 injection term and its chopped supply rejection at
-1 kHz, which it does not yet predict.
+1 kHz, which it does not yet predict, and the specification's later work, not
+built yet: the bridge-offset DAC, the two-channel version, and the plan
+review's findings D1 to D5 that wait for them.
 
 ## Using the design
 
