@@ -339,7 +339,10 @@ sample 10 at ck2's rising edge ("timestep too small", the PSP NaN), so
   at tt read as before, -0.62989 %).
 
 Run: the CI run of d47ffe6 (2026-12-24) passed in 2744 s and 175.3 CPU
-minutes; psrr took about 70 of them, full scale 48, offset 15, gain 13.
+minutes; psrr took about 70 of them, full scale 48, offset 15, gain 13. The
+same decks took 174.8 and 180.8 CPU minutes in the CI runs of d2edeee and
+dab5186 (full scale's runs 97 s against 107 s), so the margin is within the
+spread and the item stays pending.
 
 Supply rejection at 10 MHz with the output stage drawn
 ------------------------------------------------------

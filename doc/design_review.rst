@@ -93,8 +93,10 @@ Plan review
        02113c7, with three drawn blocks and full scale at every corner, took
        243.0 CPU minutes and 4088 s, over the budget. With KLU, measuring
        windows from ck2's first edge and shorter start-up records, the CI run
-       of commit d47ffe6 took 175.3 CPU minutes and 2744 s (Design notes, CPU
-       time back within the budget). Closed.
+       of commit d47ffe6 took 175.3 CPU minutes and 2744 s, and the same
+       decks 174.8 and 180.8 in the runs of d2edeee and dab5186 (Design
+       notes, CPU time back within the budget). Open while the margin is
+       within the spread (pending item ``ci_cpu_budget``).
    * - R8
      - One gate per gain branch with all centres joined left half of each off
        branch in circuit (code 0010 gave 152).

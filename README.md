@@ -105,8 +105,12 @@ and crossed chopper clocks in the input stage's layout script
 (`tests/faults/crossed_chopper_clocks.patch`, caught by LVS).
 
 The CI run took 2744 s of wall time with at most four simulations at once on
-eight cores, and 175.3 CPU minutes, within the 180 CPU minutes that a two-core
-machine can finish in two hours; summed over their runs, psrr took about 70
+eight cores, and 175.3 CPU minutes, against the 180 CPU minutes that a
+two-core machine can finish in two hours. Two later CI runs in fresh clones,
+of d2edeee and dab5186, which change no deck's behaviour and read every
+figure the same, took 174.8 and 180.8 CPU minutes (2727 s and 2822 s), so the
+budget holds in two of the three runs, by less than their spread (pending item
+`ci_cpu_budget`). Summed over their runs, psrr took about 70
 minutes and full scale 48. The extractions of the gain network and the output
 stage cost about 21 % on every transient against the input stage alone drawn (Design notes, Cost of the extracted blocks). The run
 before, of commit 02113c7, took 243.0 CPU minutes; the transient decks now
