@@ -6,7 +6,8 @@ windows where the clock driver and the choppers switch, so that ngspice
 steps through each edge group at least as finely as a 20 ns largest step
 would. It drives only its own resistor. The windows follow bench/clock.inc: the edges of one
 chopper period sit at 25 us and 50 us, each +-gap/2, and the gap may be up to
-400 ns; the dead-time delays settle within 300 ns after the later edge.
+400 ns; the driver's last output switches within 150 ns after the later
+edge, and the windows run on through the choppers' settling.
 
     python -m akarel.edge_steps > bench/edge_steps.inc
 

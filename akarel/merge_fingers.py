@@ -4,10 +4,11 @@ Magic writes each finger of a drawn transistor as a device of its own. Fingers
 with the same terminals (drain and source either way round), model, length and
 finger width become one device with ng fingers, the summed width and summed
 junction areas and perimeters, so that the simulator evaluates one PSP
-instance where the schematic has one. A dummy with all four terminals on one
-net is dropped, because it carries no current and its junctions have the
-same net on both sides; the simulator would still evaluate it at every step.
-Every other line, the wiring capacitance included, is copied unchanged.
+instance where the schematic has one. A dummy transistor with all four
+terminals on one net, or a dummy rppd with both ends and its body there, is
+dropped, because it carries no current and the simulator would still evaluate
+it at every step. Every other line, the wiring capacitance included, is copied
+unchanged.
 
 Usage: python3 -m akarel.merge_fingers EXTRACTED MERGED
 """
@@ -19,6 +20,7 @@ from collections import OrderedDict
 from akarel.measure import spice_number
 
 DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$", re.IGNORECASE)
+RESISTOR = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s", re.IGNORECASE)
 SUMMED = ("ad", "as", "pd", "ps")
 
 
@@ -36,6 +38,9 @@ def merge(lines):
     groups = OrderedDict()
     kept = []
     for line in lines:
+        resistor = RESISTOR.match(line)
+        if resistor and len(set(resistor.groups())) == 1:
+            continue
         match = DEVICE.match(line)
         if not match:
             kept.append(line)

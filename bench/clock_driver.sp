@@ -2,7 +2,8 @@
 
 .csparam supply = {vdd}
 
-* The RC delay nodes are stiff, and the default truncation tolerance steps past them by up to 15 ns.
+* The ramp nodes are slow RC edges, and a looser truncation tolerance misplaced
+* the earlier driver's RC delays by up to 15 ns, so this deck keeps trtol=1.
 .option trtol=1
 .include $ROOT/bench/transient_solver.inc
 

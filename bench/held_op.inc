@@ -6,14 +6,9 @@
 .nodeset v(xdut.xbias.ngate)=0.55 v(xdut.xbias.pgate)={vdd-0.9} v(xdut.xbias.det)={vdd} v(xdut.xbias.nsu)={vdd}
 
 * clock driver in phase 1
-* The series nodes between two off devices float, so they get no guess.
-.nodeset v(xdut.xclk.req1)={vdd} v(xdut.xclk.req2)=0 v(xdut.xclk.ph1)={vdd} v(xdut.xclk.ph2)=0
-.nodeset v(xdut.xclk.on1)={vdd} v(xdut.xclk.on2)=0 v(xdut.xclk.rst)=0 v(xdut.xclk.set)={vdd} v(xdut.xclk.qn)={vdd} v(xdut.xclk.qbn)=0
-.nodeset v(xdut.xclk.ck1b)=0 v(xdut.xclk.ck2b)={vdd}
-.nodeset v(xdut.xclk.on1b)=0 v(xdut.xclk.on1s)=0 v(xdut.xclk.on1r)={vdd} v(xdut.xclk.on2b)={vdd} v(xdut.xclk.on2s)={vdd} v(xdut.xclk.on2r)=0
-.nodeset v(xdut.xclk.qb1)=0 v(xdut.xclk.qs)=0 v(xdut.xclk.qr)={vdd}
-.nodeset v(xdut.xclk.p1inv)=0 v(xdut.xclk.p1rc)=0 v(xdut.xclk.p1dly)={vdd} v(xdut.xclk.p2inv)={vdd} v(xdut.xclk.p2rc)={vdd} v(xdut.xclk.p2dly)=0
-.nodeset v(xdut.xclk.qinv)=0 v(xdut.xclk.qrc)=0 v(xdut.xclk.qdly)={vdd} v(xdut.xclk.qbinv)={vdd} v(xdut.xclk.qbrc)={vdd} v(xdut.xclk.qbdly)=0
+.nodeset v(xdut.xclk.ph1)={vdd} v(xdut.xclk.ph2)=0 v(xdut.xclk.ck2x)=0 v(xdut.xclk.ramp1)={vdd} v(xdut.xclk.ramp2)=0
+.nodeset v(xdut.xclk.on1b)=0 v(xdut.xclk.on1)={vdd} v(xdut.xclk.on2b)={vdd} v(xdut.xclk.on2)=0
+.nodeset v(xdut.xclk.qn)=0 v(xdut.xclk.qbn)={vdd} v(xdut.xclk.qd)={vdd}
 .nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd} v(xdut.q)={vdd} v(xdut.qb)=0
 
 * output stage

@@ -35,14 +35,9 @@ iprn 0 outn dc 0 ac 0
 .nodeset v(xbias.ngate)=0.55 v(xbias.pgate)={vdd-0.9} v(xbias.det)={vdd} v(xbias.nsu)={vdd}
 
 * clock driver in phase 1
-* The series nodes between two off devices float, so they get no guess.
-.nodeset v(xclk.req1)={vdd} v(xclk.req2)=0 v(xclk.ph1)={vdd} v(xclk.ph2)=0
-.nodeset v(xclk.on1)={vdd} v(xclk.on2)=0 v(xclk.rst)=0 v(xclk.set)={vdd} v(xclk.qn)={vdd} v(xclk.qbn)=0
-.nodeset v(xclk.ck1b)=0 v(xclk.ck2b)={vdd}
-.nodeset v(xclk.on1b)=0 v(xclk.on1s)=0 v(xclk.on1r)={vdd} v(xclk.on2b)={vdd} v(xclk.on2s)={vdd} v(xclk.on2r)=0
-.nodeset v(xclk.qb1)=0 v(xclk.qs)=0 v(xclk.qr)={vdd}
-.nodeset v(xclk.p1inv)=0 v(xclk.p1rc)=0 v(xclk.p1dly)={vdd} v(xclk.p2inv)={vdd} v(xclk.p2rc)={vdd} v(xclk.p2dly)=0
-.nodeset v(xclk.qinv)=0 v(xclk.qrc)=0 v(xclk.qdly)={vdd} v(xclk.qbinv)={vdd} v(xclk.qbrc)={vdd} v(xclk.qbdly)=0
+.nodeset v(xclk.ph1)={vdd} v(xclk.ph2)=0 v(xclk.ck2x)=0 v(xclk.ramp1)={vdd} v(xclk.ramp2)=0
+.nodeset v(xclk.on1b)=0 v(xclk.on1)={vdd} v(xclk.on2b)={vdd} v(xclk.on2)=0
+.nodeset v(xclk.qn)=0 v(xclk.qbn)={vdd} v(xclk.qd)={vdd}
 .nodeset v(p1)={vdd} v(p1b)=0 v(p2)=0 v(p2b)={vdd} v(q)={vdd} v(qb)=0
 
 * output stage

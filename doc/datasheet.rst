@@ -48,9 +48,10 @@ Operation
 
 The bench clock is 20 kHz with the two phases separated by gaps. The clock
 driver latches the phase on the clock pins, so a gap of any length, or a
-stopped clock, holds the last phase. It makes its own dead time between p1 and
-p2 (88 ns at tt, 103 ns at ss_cold, 76 ns at ff_hot) and switches q and qb
-in the middle of it.
+stopped clock, holds the last phase. Each phase starts an RC ramp (rppd into a
+MIM capacitor) when it is latched, so the driver makes its own dead time
+between p1 and p2 (90 ns at tt, 105 ns at ss_cold, 78 ns at ff_hot, and 73 ns
+to 116 ns at the crossings) and switches q and qb inside it.
 
 The output carries a square-wave ripple of G·Vos at the chopper frequency,
 where Vos is the raw offset of the transconductors, so a reading must be
@@ -64,9 +65,9 @@ CH4 (-1.6 µV to 2.5 µV over 10 samples at tt from ``offset_phases``, 2.1 µV t
 2.5 µV at 1σ from the model), which is why the residual offset does not
 follow the raw offset from one part to the next.
 
-With en low the bias core, the CMFB reference divider and tail, the output
-gates and the clock inputs are switched off, and the amplifier draws
-0.016 µA at tt (``enable``). When en rises, the bias restarts through its
+With en low the bias core, the CMFB reference divider and tail and the output
+gates are switched off and the clock driver is parked in phase 1. The
+amplifier then draws 0.016 µA at tt (``enable``). When en rises, the bias restarts through its
 start-up circuit in about 5 µs.
 
 Characteristics

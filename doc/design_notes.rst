@@ -24,22 +24,19 @@ Their gates are now pulled off too, and ``enable`` reads 0.016 µA disabled.
 Operating point lost in mismatch samples
 ----------------------------------------
 
-The operating point failed in most ``offset`` samples and later in ``loop``,
-because the bias core and the clock driver's phase latch each have more than
-one state, and with both clock pins low the latch has no preferred one. The
-bench clock now opens with ck1 high, transients start from a 1 µs supply ramp
-with ``uic``, and the small-signal benches use ``rshunt=1e10`` (1e12 was not
-enough once the cascodes grew), which lowers the impedance of the output
-stage's gate nodes by under 2 %.
+The operating point failed in most ``offset`` samples, because the bias core
+and the clock driver's phase latch each have more than one state. The bench
+clock now opens with ck1 high, transients start from a 1 µs supply ramp with
+``uic``, and the small-signal benches use ``rshunt=1e10``, which lowers the
+impedance of the output stage's gate nodes by under 2 %.
 
 Timestep too small at clock edges
 ---------------------------------
 
 Transients stopped at inp a few ns after a clock edge in up to 9 of 10
-mismatch samples. Loading the inputs (50 fF a wire, 1 pF in the bench) did not
-cure it, and ``method=trap``, ``vntol`` or ``reltol`` moved the failure
-elsewhere. ``trtol=1`` keeps the steps short through the clock
-driver's RC delay nodes and let the runs through at about the same CPU time.
+mismatch samples. Input loading, ``method=trap``, ``vntol`` and ``reltol``
+moved the failure elsewhere, and ``trtol=1`` let the runs through (see
+Simulator settings for a two-core CI).
 
 Unchopped offset from the cascodes
 ----------------------------------
@@ -61,25 +58,13 @@ keeper"). The bcs resistors add about 10 % to a nearly PTAT current, so the
 source resistor puts tt 7 % low (1.85 µA for 2 µA) and both extreme corners
 within ±30 % (``bias_startup``).
 
-Clock driver
-------------
-
-Dead times were wrong by up to 15 ns because the simulator stepped past the
-RC delay nodes, so the block bench uses ``trtol=1``. ck1 and ck2 drove gates
-of different thresholds (2.6 ns of duty error) and now drive identical NANDs
-(0.2 ns). q and qb crossed 0.2 V off mid-supply until the first inverter of
-the q path was made as small as the others (``clock_driver``).
-
 Start-up fault hidden by the node shunts
 ----------------------------------------
 
 ``startup_current`` missed the planted start-up fault, because the 1e10 node
 shunts drew about 300 pA from the core's PMOS gate line and started it 200 µs
-to 700 µs after the ramp. With 1e15, below the devices' own leakage, the
-faulty supply current stays at 1.8 µA, and the complete design reads 87 µA at
-tt, 66 µA at ss_cold and 122 µA at ff_hot, settling within 5.2 µs of the 1 µs
-ramp. Since then only noise, loop, cmfb and psrr_hf include the shunts
-(``bench/shunts.inc``).
+to 700 µs after the ramp. Only noise, loop, cmfb and psrr_hf now include the
+shunts (``bench/shunts.inc``), and the faulty supply current stays at 1.8 µA.
 
 CPU time per bench
 ------------------
@@ -92,33 +77,20 @@ Start-up fault without the zero-state keeper
 --------------------------------------------
 
 An off NMOS (xmn4) on ngate made the start-up fault fail at ff_hot, but
-lowered the bias block's supply current there by 0.4 %. A circuit is not made
-weaker to catch a fault, so it was removed. The fault still fails
-``startup_current`` at tt and ss_cold, and at ff_hot the core starts 464 µs
-after the 1 µs ramp. The table is from ``signoff sim signoff/akarel.toml
-startup --corner C -j 2``.
-
-===============  ===========  ===========  =============
-µA, 1 µs / 1 ms  tt           ss_cold      ff_hot
-===============  ===========  ===========  =============
-with the fault   1.76 / 1.56  1.09 / 1.10  122.1 / 122.1
-complete design  87.2 / 87.2  66.2 / 66.2  122.1 / 122.1
-===============  ===========  ===========  =============
-
-The complete design settles within 4.0 µs, 4.8 µs and 5.1 µs of the 1 µs ramp
-at tt, ss_cold and ff_hot (``startup_time``).
+lowered the bias block's supply current there by 0.4 %, so it was removed. The
+fault still fails ``startup_current`` at tt and ss_cold (1.76 µA and 1.09 µA
+after a 1 µs ramp, against 87.2 µA and 66.2 µA), and at ff_hot the core starts
+464 µs after the ramp (``signoff sim signoff/akarel.toml startup --corner C``).
 
 Bias restart read as 200 µs
 ---------------------------
 
 ``bias_startup`` read 200 µs, its whole window, because the deck compared the
-supply current with its own final mean. It gave 200 µs only with the fault
-and 1e10 shunts at ff_hot, and 0.011 µs at tt for a core that never
-restarted. Each output current is now compared with its value before en
-falls, and one under half its design current counts as not started. On the
-schematic (``signoff sim signoff/akarel.toml bias_startup --corner C -j 2``)
-``start_us`` reads 5.0 µs at tt, 5.7 µs at ss_cold and 4.2 µs at ff_hot, and
-200 µs at every corner with the fault.
+supply current with its own final mean. Each output current is now compared
+with its value before en falls, and one under half its design current counts
+as not started. ``start_us`` reads 5.0 µs at tt, 5.7 µs at ss_cold and 4.2 µs
+at ff_hot, and 200 µs at every corner with the fault (``signoff sim
+signoff/akarel.toml bias_startup --corner C``).
 
 Crossings of supply, temperature and passives
 ---------------------------------------------
@@ -163,23 +135,14 @@ and under 1° of loop margin.
 Cases closed after the crossings
 --------------------------------
 
-These runs use the final input stage (fingers merged). Without nodesets, noise
-and psrr_hf found no operating point at ss_hot. With ``bench/held_op.inc``
-they read 40.6 nV/rtHz and 70.5 dB.
-
-The stretch row missed at five corners, down to 37.3 dB at ff_hot_wcs, while
-``--schematic`` gave 74.3 dB at tt. The first drawing coupled dl 25.8 fF to g2n
-but dr 4.4 fF to g2p, and averaging mirrored pairs gave 69.7 dB at tt_bcs
-against 41.0 dB as drawn. Routed symmetrically (to 0.1 fF) the row reads
-70.5 dB to 75.5 dB.
-
-``gm_ratio`` held the folding nodes at 2.96 V at any supply, leaving 40 mV on
-the mirrors at 3.0 V, so Gm1 fell to 39 µS at ss_hot. At vdd - 0.4 V it reads
-145 µS at tt.
-
-``cmfb`` at ff_cold (not a CI corner) then found no operating point (60.1°
-before), while ``loop`` and ``psrr_hf`` converged there (70.1° and 76.9 dB).
-It is closed under "Common-mode loop at ff_cold".
+With the final input stage, noise and psrr_hf found no operating point at
+ss_hot without nodesets, and read 40.6 nV/rtHz and 70.5 dB with
+``bench/held_op.inc``. The stretch row missed at five corners (37.3 dB at
+ff_hot_wcs) because the first drawing coupled dl 25.8 fF to g2n but dr 4.4 fF
+to g2p. Routed symmetrically (to 0.1 fF) it reads 70.5 dB to 75.5 dB.
+``gm_ratio`` held the folding nodes at 2.96 V at any supply, so Gm1 fell to
+39 µS at ss_hot, and at vdd - 0.4 V it reads 145 µS at tt. ``cmfb`` at
+ff_cold then found no operating point (Common-mode loop at ff_cold).
 
 Operating point of the small-signal benches
 -------------------------------------------
@@ -193,37 +156,17 @@ with margins unchanged to 0.1°. KLU failed some operating points and has no
 Simulator settings for a two-core CI
 ------------------------------------
 
-The budget is 180 CPU minutes, two hours on two cores. The run first took
-about 257 CPU minutes on the schematic, and the extracted input stage
-added about 12 % per transient. The records were cut to the periods they
-measure (figures equal to 1e-5 of gain, 0.001 µV and 0.01 dB), the 89
-extracted input stage fingers are merged (step took 56 CPU seconds, not 68,
-and read the same 499.98 mV), the held-clock benches run at a 250 ns largest
-step, and CI runs at most four simulations at once.
-
 A plain 250 ns step lost 8 of 64 chopping runs in CI to "timestep too small"
-where ck2 rises. Of the settings tried only a 20 ns step never failed.
-Counting ``log`` calls on non-positive arguments (``LD_PRELOAD``) in two
-failing runs showed that a wild Newton iterate through the impact ionization
-current made the kit's PSP model, which has no ``$limit``, take the log of a
-negative number, after which every node was NaN. With ``swimpact=0`` in a copy
-outside the project, the clock driver alone went from 4 failures in 8 to none.
-The benches use the kit's model unchanged.
-
-The chopping benches now run at 250 ns with breakpoints every 20 ns from
-0.2 µs before to 0.8 µs after each clock edge group (``bench/edge_steps.inc``).
-Rerun from the decks of commit a1f351b, all 64 went through and no figure
-moved by a tenth of its margin (largest 0.77 dB of psrr). The CI run of commit
-469a155 (2026-12-23) took 224.2 CPU minutes against 219.8 at a 20 ns step, on
-a slower machine.
-
-Every transient but the clock driver's (which keeps ``trtol=1``) now runs with
-``trtol=2``. Outside CI the 64 chopping runs and 43 other transient decks went
-through, both start-up faults still caught, and no figure moved by a tenth of
-its margin. The CI run of commit e03d67e (2026-12-23) passed with 2477 s of
-wall time and 161.7 CPU minutes. Part of the fall is the machine's, because
-benches whose setting did not change ran at 0.48 to 1.28 of their former
-times.
+where ck2 rises, and only a 20 ns step never failed. Counting ``log`` calls on
+non-positive arguments (``LD_PRELOAD``) in two failing runs showed a wild
+Newton iterate through the impact ionization current driving the kit's PSP
+model, which has no ``$limit``, to NaN. With ``swimpact=0`` in a copy outside
+the project the clock driver went from 4 failures in 8 to none, but the
+benches use the kit's model unchanged. The chopping benches run at 250 ns with
+breakpoints every 20 ns from 0.2 µs before to 0.8 µs after each clock edge
+group (``bench/edge_steps.inc``), and every transient but the clock driver's
+runs with ``trtol=2``. Rerun outside CI, all 64 chopping runs and 43 other
+transients went through and no figure moved by a tenth of its margin.
 
 Operating point of the model's output-stage deck
 ------------------------------------------------
@@ -315,34 +258,16 @@ psrr 113 of them; the next note brings it back within the budget.
 CPU time back within the budget
 -------------------------------
 
-Failure: the CI run of 02113c7 took 243.0 CPU minutes against 180, and full
-scale at three corners added about 40 more. Cause: about 0.2 CPU minutes a
-chopper period, mostly device evaluation (78 % of the solve time in a gain
-deck) through the clock driver's edges, about 780 time points an edge group,
-and psrr alone runs 420 periods. ``trtol=7`` stopped psrr sample 1 and offset
-sample 10 at ck2's rising edge ("timestep too small", the PSP NaN), so
-``trtol=2`` stays. Fixes, each run outside CI on the decks of 02113c7:
-
-- KLU (``bench/transient_solver.inc``) in every transient deck that needs no
-  operating point (start-up's is at zero supply): the same time points, gain
-  and offset equal to 1e-6 % and 0.0000 µV, psrr within 0.4 dB, 14 to 25 %
-  less CPU, start-up 2.5 times less.
-- Windows from ck2's first rising edge at 25.1 µs: gain and step records
-  151 µs (one whole period each side, the after-window 24.6 µs past the
-  step), offset 426 µs, psrr 2.026 ms, current 126 µs. On the records of
-  02113c7 gain moved by at most 6e-5 %, offset by 4e-5 µV, psrr by 0.4 dB
-  (worst sample unchanged), current by 2e-5 µA. Full scale keeps 202 µs: at
-  ±2 V the first phase 2 after a change reads 0.35 % low (tt sample 5, code
-  1111, -0.83 % against -0.62 %).
-- Start-up runs to 300 µs past its ramp, clock_stop keeps breakpoints only
-  while its clock runs, and full scale drops its ramp breakpoints (10 samples
-  at tt read as before, -0.62989 %).
-
-Run: the CI run of d47ffe6 (2026-12-24) passed in 2744 s and 175.3 CPU
-minutes; psrr took about 70 of them, full scale 48, offset 15, gain 13. The
-same decks took 174.8 and 180.8 CPU minutes in the CI runs of d2edeee and
-dab5186 (full scale's runs 97 s against 107 s), so the margin is within the
-spread and the item stays pending.
+Failure: the CI run of 02113c7 took 243.0 CPU minutes against 180, with full
+scale at three corners still to add. Cause: about 780 time points in each
+clock edge group, mostly device evaluation. Fixes, each run outside CI on the
+decks of 02113c7: KLU in every transient deck that needs no operating point
+(the same time points, psrr within 0.4 dB, 14 % to 25 % less CPU), records
+measured from ck2's first rising edge (gain and step 151 µs, offset 426 µs,
+psrr 2.026 ms, current 126 µs; figures moved by at most 6e-5 % of gain,
+4e-5 µV and 0.4 dB), start-up 300 µs past its ramp, and no ramp breakpoints
+in full scale. Run: the CI run of d47ffe6 took 175.3 CPU minutes, and the
+same decks took 174.8 and 180.8 in the CI runs of d2edeee and dab5186.
 
 Supply rejection at 10 MHz with the output stage drawn
 ------------------------------------------------------
@@ -350,3 +275,108 @@ Supply rejection at 10 MHz with the output stage drawn
 ``psrr_10mhz`` (stretch) fell from 73.4 to 49.7 dB at tt. foldp and foldn
 carry 74.6 and 72.3 fF of wiring to the supply shields, about 1 mV/V at the
 input at 10 MHz. Still met, so the layout is kept (CI run of 02113c7).
+
+Shorted resistor dummies in the merged gain network
+---------------------------------------------------
+
+The merged extraction of the gain network kept its four rppd dummies, each
+with both ends and its body on vss, although the README said that shorted
+dummies are dropped. ``akarel/merge_fingers.py`` now drops a resistor whose
+terminals are all one net, as it does for MOS dummies, so the benches see 84
+rppd instead of 88 while the layout keeps its dummies. ``gain_network`` at tt
+reads 0.009867 % before and after.
+
+Bias currents at ss_cold
+------------------------
+
+``bias_currents`` reads -28.3 % at ss_cold against ±30 %. The core runs in
+weak inversion, so its current is about n·UT·ln(K)/R. From tt to ss_cold UT
+falls by 16 % (-20 °C) and the wcs rppd sheet rises by about 10 %, and tt sits
+7.5 % low by design (Bias block), which gives about -29 %. The transistors
+biased from it stay in weak inversion, where gm is about I/(n·UT), so gm falls
+only with the resistor. The CI run of d47ffe6 read at ss_cold 32.4 nV/rtHz of
+noise against 60, 82.0 mV of output-stage headroom against 50, 65.7 µA after
+start-up against at least 30 and 86.2 dB of loop gain against 80, so the low
+current leaves those rows their margins.
+
+Clock driver with one ramp a phase
+----------------------------------
+
+Failure: the first clock driver (94 MOS, four RC delays, ``trtol=1`` in its
+bench) switched about ten nodes in each clock edge group, and a gain deck at tt with ideal pulses at the
+driver's outputs took 10 CPU s against 28 s, so the driver cost about 60 % of
+every chopping transient. Fix: ck1 and ck2 pull the nodes of a weak latch
+directly, and each phase has one ramp that starts when its phase is latched
+and is reset at once when it ends. The ramp sets the q latch at an NMOS
+threshold and turns on its phase's outputs at the receiver's threshold, so an
+edge group has three switching events (38 MOS, 2 rppd, 2 MIM). A long PMOS
+charging the ramp gave dead times from 65 ns (ff_cold) to 157 ns (ss_hot),
+so the ramp is now an rppd of about 190 kΩ into 0.6 pF: 72.8 ns (ss_cold_bcs)
+to 116 ns (ss_hot) over the ten corners, 91.4, 105.9 and 79.2 ns at tt,
+ss_cold and ff_hot. ph1 carries the enable devices, and the duty error was
+-2.0 ns until xmp3 was made 0.7 µm against xmp2's 0.5 µm (0.4 ns at tt, 0.8 ns
+at ss_cold). The output stages are unchanged. Three times today's load
+(0.9 pF a pin, two channels and the DAC) will slow their edges from about
+1 ns to about 3 ns, inside the dead time. Run: ``signoff sim
+signoff/akarel.toml clock_driver --corner C`` and the same on
+``signoff/crossings.toml``. The driver's own bench takes 24 CPU s instead of
+72.
+
+Clock stop held at 2 ns steps
+-----------------------------
+
+Failure: with the new driver, ``clock_stop`` at tt took 850 CPU s against
+104 s, with steps of about 2 ns from the start of the record. Cause: the
+behavioural sources that gated the clock. With piecewise-linear clock pins,
+or with plain resistors in place of the driver's two rppd, a 12 µs copy took
+35 and 38 time points from 8 µs to 12 µs, against 1758. Fix: the deck's clock
+pins are piecewise linear with the same edges. It reads 15.8588 mV and
+491.486 mV as before in 80 CPU s.
+
+Mismatch samples after the clock driver change
+----------------------------------------------
+
+ngspice draws the kit's mismatch in netlist order, and the clock driver now
+draws for 42 devices instead of 102, so every block after it gets new draws
+in each sample. The offset bench at tt read 1.53 and 1.39 µV in samples 1 and
+2 against 0.90 and 0.10 µV before (``signoff sim signoff/akarel.toml offset
+--corner tt --samples 2``), and without mismatch 0.0065 µV against 0.0018 µV
+with a ripple of 0.113 mV against 0.094 mV.
+
+Chopper period at 0.56 of its CPU
+---------------------------------
+
+A gain run at tt without mismatch, profiled alone beside the same run from
+the decks of f166235 (``python3 -m akarel.profile``, extracted blocks, one
+thread), took 18.0 CPU s against 32.1 s. Time points fell from 6184 accepted
+and 1821 rejected to 5216 and 1310, Newton iterations from 24557 to 18884,
+equations from 2301 to 1844 and device evaluation from 24.9 s to 13.5 s. In
+each clock edge group the driver's zone (0.1 µs to 0.3 µs after the group's
+centre) holds 418 points against 520, and the first edge and gap 75 against
+122. Levers measured on the sample-1 gain deck at tt before the driver changed: ideal pulses
+at the driver's outputs 0.35 times the CPU, plain resistors for the gain
+network's rppd 0.94, breakpoints only from -120 ns to +320 ns 0.96,
+``reltol=3e-4`` 0.75 (psrr sample 2 moved 0.46 dB), and ``reltol=1e-3``
+stopped offset and psrr samples at the PSP NaN. Only the clock driver (Clock
+driver with one ramp a phase) and the dropped dummies were taken. With the
+new driver the breakpoint window to +500 ns saved 4 % more, and the grid
+stays as it is for the margin against the NaN.
+
+Every bench of ``signoff/akarel.toml`` at tt without mismatch, the two trees
+side by side, four runs at once (user and system CPU, benches over 40 s):
+
+==============  =========  =========
+bench           f166235 s  now s
+==============  =========  =========
+offset              105.1       64.0
+gain                 46.1       29.1
+psrr                460.4      255.5
+step                 49.9       32.0
+startup              54.4       41.5
+full_scale          119.1       68.8
+clock_stop          118.4       71.5
+enable               92.1       60.8
+clock_driver         75.3       31.6
+==============  =========  =========
+
+The 23 benches took 798 CPU s against 1287 s (0.62).

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed by reading only, before any circuit existed, and the
 findings below were fixed in the plan. A second reading later added three cases
-(S1 to S3), and the review of the work beyond the specification added F1. Each finding keeps the bench, test or run that guards it. "Not yet
+(S1 to S3), the review of the work beyond the specification added F1, and
+the review of the DAC, the crosstalk step and the simulation cost added C1. Each finding keeps the bench, test or run that guards it. "Not yet
 built" means that its guard is on the pending list (``signoff/pending``).
 
 Plan review
@@ -167,8 +168,8 @@ Second reading
      - serious
      - The clock driver latches the phase (ck1 sets phase 1, ck2 phase 2, both
        low hold, en low forces phase 1) and makes its own dead time.
-     - Bench ``clock_driver``: q duty error 0.2 ns at 20 ns, 200 ns and 1 µs
-       gaps, dead time 88 ns at tt. Fixed.
+     - Bench ``clock_driver``: q duty error 0.4, 0.27 and 0.4 ns at 20 ns,
+       200 ns and 1 µs gaps, dead time 90 ns at tt. Fixed.
    * - S3
      - Probes on the fbp and fbn wires would miss the common-mode loop.
      - serious
@@ -207,3 +208,27 @@ Work beyond the specification
        the three corners and the seven crossings), the model's loop gain at
        gain 100 (project row ``loop_gain``, at least 80 dB), ``full_scale`` at
        tt, ss_cold and ff_hot with 10 samples. Built.
+
+Simulation cost
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Guard and state
+   * - C1
+     - About 21 of CI's 175 CPU minutes do not scale with the chopper periods,
+       so a single channel within 125 needs the chopping part cut by a third,
+       and three CI runs of the same decks spread over 6 minutes.
+     - serious
+     - The clock driver latches the phase on the clock pins and makes its dead
+       time with one RC ramp a phase, so each edge group has three switching
+       events (Design notes, Clock driver with one ramp a phase).
+     - One gain run at tt side by side with the decks of f166235 (Design
+       notes, Chopper period at 0.56 of its CPU), and CI's printed CPU minutes
+       (README). Built.

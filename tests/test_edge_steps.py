@@ -43,15 +43,26 @@ def test_bench_clocks_have_the_period_and_edges_the_windows_assume():
     # every pulse source of the chopping clocks repeats with the windows'
     # period, and each of its two edges falls inside a window of that period
     sources = 0
-    for deck_name in ("clock.inc", "clock_stop.sp"):
-        text = (ROOT / "bench" / deck_name).read_text()
-        for fields in re.findall(r"^v\w+ \w+ 0 pulse\((.*)\)$", text, re.M):
-            delay, rise, _, width, period = (spice_ns(f) for f in re.findall(r"{[^}]*}|\S+", fields)[2:])
-            assert period == 50_000
-            for edge in (delay, delay + rise + width):
-                assert any(start <= edge % period <= end for start, end in WINDOWS_NS)
-            sources += 1
-    assert sources == 4
+    text = (ROOT / "bench" / "clock.inc").read_text()
+    for fields in re.findall(r"^v\w+ \w+ 0 pulse\((.*)\)$", text, re.M):
+        delay, rise, _, width, period = (spice_ns(f) for f in re.findall(r"{[^}]*}|\S+", fields)[2:])
+        assert period == 50_000
+        for edge in (delay, delay + rise + width):
+            assert any(start <= edge % period <= end for start, end in WINDOWS_NS)
+        sources += 1
+    assert sources == 2
+
+
+def clock_stop_edges():
+    """Start times (ns) of every change of the clock-stop deck's two pwl clock pins."""
+    text = (ROOT / "bench" / "clock_stop.sp").read_text()
+    edges = {}
+    for name in ("vck1", "vck2"):
+        body = re.search(rf"^{name} \w+ 0 pwl\(\n((?:\+ .*\n)+)", text, re.M).group(1)
+        tokens = " ".join(line.lstrip("+ ").rstrip(")") for line in body.splitlines()).split()
+        points = [(spice_ns(t), v) for t, v in zip(tokens[0::2], tokens[1::2])]
+        edges[name] = [a[0] for a, b in zip(points, points[1:]) if a[1] != b[1]]
+    return edges
 
 
 def test_committed_clock_stop_include_is_the_generator_output():
@@ -62,8 +73,12 @@ def test_clock_stop_steps_cover_the_running_clock_only():
     # bench/clock_stop.sp runs its clock to 200 us and again from 1.2 ms to the
     # end of its record; the windows repeat the every-period ones there only
     text = (ROOT / "bench" / "clock_stop.sp").read_text()
-    assert re.search(r"^vrun run 0 pwl\(0 1 199\.99u 1 200u 0 1\.2m 0 1\.20001m 1\)$", text, re.M)
     assert re.search(r"^tran 250n 1\.502m uic$", text, re.M)
+    for edges in clock_stop_edges().values():
+        assert edges and not [t for t in edges if 200_000 <= t < 1_200_000]
+        assert [t for t in edges if t >= 1_200_000]
+        for edge in edges:
+            assert any(start <= edge % 50_000 <= end for start, end in WINDOWS_NS)
     times = stop_breakpoints()
     assert times == sorted(times)
     assert [t for t in times if t < 200_000] == [p * 50_000 + t for p in range(4) for t in breakpoints()[:-1]]

@@ -43,3 +43,14 @@ def test_dummy_on_one_net_is_dropped():
     merged = merge(lines)
     devices = [line for line in merged if line.startswith("XM")]
     assert len(devices) == 1 and devices[0].split()[1:5] == ["a", "vss", "vss", "vss"]
+
+
+def test_resistor_dummy_on_one_net_is_dropped():
+    lines = [
+        ".subckt cell a b vss",
+        "X0 vss vss vss rppd l=38.65u w=1u b=0",
+        "X1 a vss vss rppd l=38.65u w=1u b=0",
+        "X2 a b vss rppd l=38.65u w=1u b=0",
+        ".ends cell",
+    ]
+    assert merge(lines) == [lines[0], lines[2], lines[3], lines[4]]
