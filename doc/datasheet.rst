@@ -19,7 +19,7 @@ schematics. "Schematic" figures run one block's bench on its
 schematic alone. "Model" figures come from the behavioural model, whose
 parameters the model bench simulates at the same corner. Unless another run
 is named, every figure and plot comes from the sign-off run that CI made in a
-fresh clone on 2026-12-24 (commit d47ffe6), which the README's tables also
+fresh clone on 2026-12-24 (commit aa594c6), which the README's tables also
 come from.
 
 Pins
@@ -56,12 +56,12 @@ to 116 ns at the crossings) and switches q and qb inside it.
 The output carries a square-wave ripple of G·Vos at the chopper frequency,
 where Vos is the raw offset of the transconductors, so a reading must be
 averaged over whole chopper periods. The raw offset has a standard deviation
-of 485 µV over the 10 samples of ``offset_phases`` at tt (extracted), and the
+of 548 µV over the 10 samples of ``offset_phases`` at tt (extracted), and the
 model puts its 1σ at 476 µV to 480 µV over the corners from the kit's mismatch
 figures. At gain 200 the model's ripple is 95 mV peak at that 1σ offset, on top of the ±2 V full-scale signal
 (``ripple_gain.png`` below). What is left after averaging is the part of the
 offset that the choppers cannot modulate, made by the cascodes after CH3 and
-CH4 (-1.6 µV to 2.5 µV over 10 samples at tt from ``offset_phases``, 2.1 µV to
+CH4 (-2.0 µV to 3.5 µV over 10 samples at tt from ``offset_phases``, 2.1 µV to
 2.5 µV at 1σ from the model), which is why the residual offset does not
 follow the raw offset from one part to the next.
 
@@ -108,13 +108,13 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - model, extracted
      - model
    * - residual offset, 10 samples
-     - 0.10 to 2.3 µV
+     - 0.46 to 3.6 µV
      -
      -
      - extracted
      - offset
    * - unchopped offset, static phases, 10 samples
-     - -1.6 to 2.5 µV
+     - -2.0 to 3.5 µV
      -
      -
      - extracted
@@ -132,9 +132,9 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - model
      - model
    * - gain error at code 0010, 8 samples a corner
-     - -0.46 to -0.01 %
-     - -0.58 to -0.02
-     - -0.33 to -0.01
+     - -0.64 to +0.30 %
+     - -0.74 to +0.34
+     - -0.51 to +0.23
      - extracted
      - gain
    * - gain error at code 0010, no mismatch
@@ -144,9 +144,9 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - model
      - model
    * - full-scale gain error, codes 0100 and 1111, 10 samples
-     - -0.63 to +0.19 %
-     - -0.76 to +0.20
-     - -0.49 to +0.14
+     - -0.53 to +0.18 %
+     - -0.65 to +0.20
+     - -0.43 to +0.12
      - extracted
      - full_scale
    * - Gm1/Gm2 less 1, 10 samples
@@ -174,7 +174,7 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - extracted
      - headroom
    * - supply rejection at 1 kHz, chopping, 10 samples
-     - 127.0 to 155.8 dB
+     - 125.6 to 159.5 dB
      -
      -
      - extracted
@@ -222,7 +222,7 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - extracted
      - step
    * - supply current, enabled
-     - 86.3 µA
+     - 86.5 µA
      - 65.7
      - 120.1
      - extracted
@@ -230,13 +230,13 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
    * - supply current, en low
      - 0.017 µA
      - 0.014
-     - 0.033
+     - 0.032
      - extracted
      - enable
    * - start-up after a 1 µs supply ramp
      - 4.3 µs
-     - 5.2
-     - 4.8
+     - 5.3
+     - 4.9
      - extracted
      - startup
    * - output common mode against vdd/2 after start-up
@@ -258,9 +258,9 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      - schematic
      - bias_outputs
    * - p1/p2 dead time
-     - 88.4 ns
-     - 103.4
-     - 76.1
+     - 90.2 ns
+     - 104.5
+     - 78.3
      - schematic
      - clock_driver
 
@@ -431,7 +431,7 @@ when the benches took the output stage's extraction, whose foldp and foldn
 wiring differ by 2.3 fF to the supply shields (Design notes, Supply rejection
 at 10 MHz with the output stage drawn). With the choppers running, the model has only the output stage's
 own coupling at 1 kHz, which is symmetric in the nominal circuit, so it gives
-no useful figure there; the psrr bench's 127.0 dB worst of 10 samples comes from mismatch,
+no useful figure there; the psrr bench's 125.6 dB worst of 10 samples comes from mismatch,
 which the model does not carry (pending item ``model_psrr_1khz``).
 
 .. image:: psrr.png

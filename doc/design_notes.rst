@@ -182,20 +182,14 @@ signoff/akarel.toml model``).
 Common-mode loop at ff_cold
 ---------------------------
 
-``cmfb`` found no operating point at ff_cold (ff, 3.6 V, -20 °C, bcs) while
-the options held the KLU solver and 1 aF node shunts. Gmin and source stepping
-failed, and the transient fallback ended on NaN from the kit's PSP model at a
-wild Newton iterate, because only the bias core and the phase latches had
-guesses. With today's Sparse solver and no shunts the deck converges there
-anyway. ``bench/probed_top.inc`` and ``bench/held_op.inc`` now guess every
-block's nodes from the enabled phase 1 state (tt values as offsets from vdd,
-vdd/2 or ground, within 0.35 V of the solution at the ten corners of both
-configurations), and with them even a copy with KLU and the shunts converges
-at all ten. ``loop``, ``cmfb``, ``noise`` and ``psrr_hf`` read the same
-figures as the CI run of e03d67e at tt, ss_cold and ff_hot (``signoff sim
-signoff/akarel.toml BENCH --corner C``, 2026-12-23), and at ff_cold the probes
-read 58.3° and ``cm_step`` 52.4° (``signoff sim signoff/crossings.toml``).
-Both are rows of the crossings configuration at ff_cold.
+``cmfb`` found no operating point at ff_cold (ff, 3.6 V, -20 °C, bcs) with
+KLU and 1 aF node shunts. Gmin and source stepping failed, and the transient
+fallback ended on the PSP NaN, because only the bias core and the phase
+latches had guesses. ``bench/probed_top.inc`` and ``bench/held_op.inc`` now
+guess every block's nodes from the enabled phase 1 state (within 0.35 V at
+the ten corners), and even a copy with KLU and the shunts converges at all
+ten. At ff_cold the probes read 58.3° and ``cm_step`` 52.4° (``signoff sim
+signoff/crossings.toml``), both rows of the crossings configuration.
 
 Common-mode step margin at ff_hot
 ---------------------------------
@@ -279,11 +273,10 @@ input at 10 MHz. Still met, so the layout is kept (CI run of 02113c7).
 Shorted resistor dummies in the merged gain network
 ---------------------------------------------------
 
-The merged extraction of the gain network kept its four rppd dummies, each
-with both ends and its body on vss, although the README said that shorted
-dummies are dropped. ``akarel/merge_fingers.py`` now drops a resistor whose
-terminals are all one net, as it does for MOS dummies, so the benches see 84
-rppd instead of 88 while the layout keeps its dummies. ``gain_network`` at tt
+The merged gain network kept its four rppd dummies (both ends and body on
+vss). ``akarel/merge_fingers.py`` now drops a resistor whose terminals are all
+one net, as it does for MOS dummies, so the benches see 84 rppd instead of 88
+while the layout keeps its dummies. ``gain_network`` at tt
 reads 0.009867 % before and after.
 
 Bias currents at ss_cold
@@ -326,10 +319,9 @@ Clock stop held at 2 ns steps
 -----------------------------
 
 Failure: with the new driver, ``clock_stop`` at tt took 850 CPU s against
-104 s, with steps of about 2 ns from the start of the record. Cause: the
-behavioural sources that gated the clock. With piecewise-linear clock pins,
-or with plain resistors in place of the driver's two rppd, a 12 µs copy took
-35 and 38 time points from 8 µs to 12 µs, against 1758. Fix: the deck's clock
+104 s, in steps of about 2 ns. Cause: the behavioural sources that gated the
+clock. With piecewise-linear pins, or plain resistors for the driver's two
+rppd, a 12 µs copy took 35 and 38 points from 8 µs to 12 µs, against 1758. Fix: the deck's clock
 pins are piecewise linear with the same edges. It reads 15.8588 mV and
 491.486 mV as before in 80 CPU s.
 
@@ -337,11 +329,16 @@ Mismatch samples after the clock driver change
 ----------------------------------------------
 
 ngspice draws the kit's mismatch in netlist order, and the clock driver now
-draws for 42 devices instead of 102, so every block after it gets new draws
-in each sample. The offset bench at tt read 1.53 and 1.39 µV in samples 1 and
-2 against 0.90 and 0.10 µV before (``signoff sim signoff/akarel.toml offset
---corner tt --samples 2``), and without mismatch 0.0065 µV against 0.0018 µV
-with a ripple of 0.113 mV against 0.094 mV.
+draws for 42 devices instead of 102, so every block after it gets new draws.
+Without mismatch the figures hardly moved (gain -0.0161 % against -0.0158 %,
+offset 0.0065 µV against 0.0018 µV, psrr 164.4 dB against 164.7 dB, at tt),
+and ``gm_ratio``, whose deck holds no clock driver, reads the same 10 samples
+as before. The sampled worst figures of the CI run of aa594c6 against that of
+d47ffe6 are gain at code 0010 -0.74 % against -0.58 %, full scale -0.65 %
+against -0.76 %, offset 3.63 µV against 2.34 µV, unchopped offset 3.50 µV
+against 2.47 µV and psrr 125.6 dB against 127.0 dB. Gain and unchopped offset
+moved toward their limits by more than a tenth of their margins, from the
+draws and not from the driver.
 
 Chopper period at 0.56 of its CPU
 ---------------------------------
@@ -353,30 +350,31 @@ and 1821 rejected to 5216 and 1310, Newton iterations from 24557 to 18884,
 equations from 2301 to 1844 and device evaluation from 24.9 s to 13.5 s. In
 each clock edge group the driver's zone (0.1 µs to 0.3 µs after the group's
 centre) holds 418 points against 520, and the first edge and gap 75 against
-122. Levers measured on the sample-1 gain deck at tt before the driver changed: ideal pulses
-at the driver's outputs 0.35 times the CPU, plain resistors for the gain
-network's rppd 0.94, breakpoints only from -120 ns to +320 ns 0.96,
-``reltol=3e-4`` 0.75 (psrr sample 2 moved 0.46 dB), and ``reltol=1e-3``
-stopped offset and psrr samples at the PSP NaN. Only the clock driver (Clock
-driver with one ramp a phase) and the dropped dummies were taken. With the
-new driver the breakpoint window to +500 ns saved 4 % more, and the grid
-stays as it is for the margin against the NaN.
+122. Levers measured on the sample-1 gain deck before the driver changed:
+ideal pulses at the driver's outputs 0.35 times the CPU, plain resistors for
+the gain network 0.94, breakpoints from -120 ns to +320 ns only 0.96,
+``reltol=3e-4`` 0.75 (psrr sample 2 moved 0.46 dB), while ``reltol=1e-3``
+stopped two samples at the PSP NaN. The driver and the dropped dummies were
+taken. With the new driver a breakpoint window to +500 ns saved 4 % more, and
+the grid stays for its margin against the NaN.
 
 Every bench of ``signoff/akarel.toml`` at tt without mismatch, the two trees
-side by side, four runs at once (user and system CPU, benches over 40 s):
+side by side, four runs at once (user and system CPU, benches over 40 s), with the runs of
+each in CI's ``signoff/akarel.toml`` spec check:
 
-==============  =========  =========
-bench           f166235 s  now s
-==============  =========  =========
-offset              105.1       64.0
-gain                 46.1       29.1
-psrr                460.4      255.5
-step                 49.9       32.0
-startup              54.4       41.5
-full_scale          119.1       68.8
-clock_stop          118.4       71.5
-enable               92.1       60.8
-clock_driver         75.3       31.6
-==============  =========  =========
+==============  =========  =========  =======
+bench           f166235 s  now s      runs
+==============  =========  =========  =======
+offset              105.1       64.0       10
+gain                 46.1       29.1       24
+psrr                460.4      255.5       10
+step                 49.9       32.0        3
+startup              54.4       41.5        6
+full_scale          119.1       68.8       30
+clock_stop          118.4       71.5        3
+enable               92.1       60.8        3
+clock_driver         75.3       31.6        3
+==============  =========  =========  =======
 
-The 23 benches took 798 CPU s against 1287 s (0.62).
+The 23 benches took 798 CPU s against 1287 s (0.62). CI, with every run of
+every configuration, took 98.8 CPU minutes in the run of aa594c6.

@@ -96,8 +96,9 @@ Plan review
        windows from ck2's first edge and shorter start-up records, the CI run
        of commit d47ffe6 took 175.3 CPU minutes and 2744 s, and the same
        decks 174.8 and 180.8 in the runs of d2edeee and dab5186 (Design
-       notes, CPU time back within the budget). Open while the margin is
-       within the spread (pending item ``ci_cpu_budget``).
+       notes, CPU time back within the budget). With the clock driver of one
+       ramp a phase, the CI run of aa594c6 took 98.8 CPU minutes and 1588 s
+       (see C1). Met.
    * - R8
      - One gate per gain branch with all centres joined left half of each off
        branch in circuit (code 0010 gave 152).
@@ -230,5 +231,5 @@ Simulation cost
        time with one RC ramp a phase, so each edge group has three switching
        events (Design notes, Clock driver with one ramp a phase).
      - One gain run at tt side by side with the decks of f166235 (Design
-       notes, Chopper period at 0.56 of its CPU), and CI's printed CPU minutes
-       (README). Built.
+       notes, Chopper period at 0.56 of its CPU), and CI's printed CPU minutes:
+       98.8 in the CI run of aa594c6. Met.

@@ -22,7 +22,7 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made in a
-fresh clone on 2026-12-24 (commit d47ffe6), which ended in SIGNOFF PASS in all
+fresh clone on 2026-12-24 (commit aa594c6), which ended in SIGNOFF PASS in all
 five configurations, at tt (3.3 V, 27 °C), ss_cold (ss,
 3.0 V, -20 °C, wcs passives) and ff_hot (ff, 3.6 V, 105 °C, bcs passives).
 Rows marked "extracted" simulate the whole amplifier with the input stage, the
@@ -35,17 +35,17 @@ worst over the corners and mismatch samples that the row runs.
 | row | limit | tt | worst (where) | bench | netlist | state |
 |---|---|---|---|---|---|---|
 | input noise at 20 kHz, gain 100, estimate from .noise | ≤ 60 nV/rtHz | 33.6 | 36.3 (ff_hot) | noise | extracted | met |
-| residual offset, 10 samples | ≤ 30 µV | 0.10 to 2.34 | 2.34 (tt sample 10) | offset | extracted | met |
-| gain error at code 100, 8 samples a corner | ±1.5 % | -0.46 to -0.005 | -0.58 (ss_cold sample 5) | gain | extracted | met |
-| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 127.0 to 155.8 | 127.0 (tt sample 2) | psrr | extracted | met |
+| residual offset, 10 samples | ≤ 30 µV | 0.46 to 3.63 | 3.63 (tt sample 4) | offset | extracted | met |
+| gain error at code 100, 8 samples a corner | ±1.5 % | -0.64 to +0.30 | -0.74 (ss_cold sample 6) | gain | extracted | met |
+| supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 125.6 to 159.5 | 125.6 (tt sample 9) | psrr | extracted | met |
 | phase margin at gain 20 | ≥ 55° | 72.8 | 69.8 (ff_hot) | loop | extracted | met |
-| supply current | ≤ 120 µA | 86.3 | tt only | current | extracted | met |
+| supply current | ≤ 120 µA | 86.5 | tt only | current | extracted | met |
 | supply rejection at 10 MHz (stretch) | ≥ 40 dB | 49.7 | 46.3 (ss_cold) | psrr_hf | extracted | met |
 | model noise against transistors | ±1.5 dB | -0.01 | -0.02 (ss_cold) | model | model, extracted | met |
 | 5 mV step at gain 100, tt | 475 to 525 mV | 499.9 | tt only | step | extracted | met |
 | 5 mV step at gain 100, every corner | 475 to 525 mV | 499.9 | 499.8 (ss_cold) | step | extracted | met |
 | common-mode loop margin, codes 0000 and 1111 | ≥ 45° | 60.3 | 57.6 (ff_hot) | cmfb | extracted | met |
-| start-up time after the supply ramp | ≤ 100 µs | 4.3 | 5.2 (ss_cold, 1 µs ramp) | startup | extracted | met |
+| start-up time after the supply ramp | ≤ 100 µs | 4.3 | 5.3 (ss_cold, 1 µs ramp) | startup | extracted | met |
 | supply current after start-up | ≥ 30 µA | 86.0 | 65.7 (ss_cold) | startup | extracted | met |
 
 Rows of the project, each guarding a finding of the design review
@@ -53,28 +53,28 @@ Rows of the project, each guarding a finding of the design review
 
 | row | limit | tt | worst (where) | bench | netlist | state |
 |---|---|---|---|---|---|---|
-| full-scale gain error, codes 0100 and 1111, 10 samples a corner | ±1.5 % | -0.63 to +0.19 | -0.76 (ss_cold sample 5) | full_scale | extracted | met |
+| full-scale gain error, codes 0100 and 1111, 10 samples a corner | ±1.5 % | -0.53 to +0.18 | -0.65 (ss_cold sample 6) | full_scale | extracted | met |
 | output-stage headroom, smallest vds - vdss | ≥ 50 mV | 98.2 | 74.3 (ff_hot) | headroom | extracted | met |
 | the same at the seven crossings | ≥ 50 mV | 96.9 to 99.5 (tt_bcs, tt_wcs) | 73.3 (ff_hot_wcs) | headroom | extracted | met |
 | DC loop gain at gain 100 | ≥ 80 dB | 86.8 | 86.2 (ss_cold) | model | model, extracted | met |
 | output excursion with the clock stopped 1 ms | ≤ 100 mV | 15.9 | 21.2 (ff_hot) | clock_stop | extracted | met |
 | 5 mV step 150 µs after the clock restarts | 475 to 525 mV | 491.5 | 489.5 (ss_cold) | clock_stop | extracted | met |
-| supply current with en low | ≤ 1 µA | 0.017 | 0.033 (ff_hot) | enable | extracted | met |
+| supply current with en low | ≤ 1 µA | 0.017 | 0.032 (ff_hot) | enable | extracted | met |
 | gain change after en rises again | ±1 % | 0.000 | 0.000 | enable | extracted | met |
 | output common mode after start-up | ±50 mV | 15.9 | 21.2 (ff_hot) | startup | extracted | met |
 | phase margin seen in a gain-20 step's overshoot | ≥ 55° | 75.0 | 71.8 (ff_hot) | overshoot | extracted | met |
 | common-mode margin seen in a 1 µA output step | ≥ 45° | 54.8 | 52.2 (ff_hot) | cm_step | extracted | met |
-| unchopped offset, static phases, 10 samples | ±10 µV | -1.62 to 2.47 | tt only | offset_phases | extracted | met |
+| unchopped offset, static phases, 10 samples | ±10 µV | -1.99 to 3.50 | tt only | offset_phases | extracted | met |
 | Gm1/Gm2 of the input stage, 10 samples | ±1 % | -0.27 to 0.52 | tt only | gm_ratio | extracted | met |
 | gain over all 16 codes, drawn network alone | ±0.1 % | 0.010 | 0.020 (ff_hot) | gain_network | extracted | met |
 | output-stage headroom, drawn stage with the other blocks' schematics | ≥ 50 mV | 97.6 | 74.6 (ff_hot) | output_stage_headroom | extracted | met |
-| p1/p2 dead time, both directions | 50 to 150 ns | 88.4 | 76.1 (ff_hot) | clock_driver | schematic | met |
-| q duty error with 1 µs clock gaps | ±10 ns | -0.2 | -0.4 (ss_cold) | clock_driver | schematic | met |
+| p1/p2 dead time, both directions | 50 to 150 ns | 90.2 and 91.4 | 78.3 (ff_hot) | clock_driver | schematic | met |
+| q duty error with 1 µs clock gaps | ±10 ns | 0.4 | 0.8 (ss_cold) | clock_driver | schematic | met |
 | bias output currents against design | ±30 % | -7.5 | -28.3 (ss_cold) | bias_outputs | schematic | met |
 | bias start-up and restart after en | ≤ 20 µs | 4.9 | 5.8 (ss_cold, 1 µs ramp) | bias_startup | schematic | met |
 
-Full scale runs at the three corners with 10 samples each: -0.49 % to
-+0.14 % at ff_hot, where the loop gain is least, and -0.76 % to +0.20 % at
+Full scale runs at the three corners with 10 samples each: -0.43 % to
++0.12 % at ff_hot, where the loop gain is least, and -0.65 % to +0.20 % at
 ss_cold, where the swing is least. Its bridge source stays at zero through the
 supply ramp (Design notes, Full scale stopped in the supply ramp).
 
@@ -104,23 +104,27 @@ tt, run outside CI), a g1 unit's length typed in the netlist alone
 and crossed chopper clocks in the input stage's layout script
 (`tests/faults/crossed_chopper_clocks.patch`, caught by LVS).
 
-The CI run took 2744 s of wall time with at most four simulations at once on
-eight cores, and 175.3 CPU minutes, against the 180 CPU minutes that a
-two-core machine can finish in two hours. Two later CI runs in fresh clones,
-of d2edeee and dab5186, which change no deck's behaviour and read every
-figure the same, took 174.8 and 180.8 CPU minutes (2727 s and 2822 s), so the
-budget holds in two of the three runs, by less than their spread (pending item
-`ci_cpu_budget`). Summed over their runs, psrr took about 70
-minutes and full scale 48. The extractions of the gain network and the output
-stage cost about 21 % on every transient against the input stage alone drawn (Design notes, Cost of the extracted blocks). The run
-before, of commit 02113c7, took 243.0 CPU minutes; the transient decks now
-solve with KLU, the chopping benches measure from the clock's first phase-2
-edge, and start-up runs 300 µs past its ramp (Design notes, CPU time back
-within the budget). The pending list (`signoff/pending`)
-holds the model's CH1 injection term and its chopped supply rejection at
-1 kHz, which it does not yet predict, and the specification's later work, not
-built yet: the bridge-offset DAC, the two-channel version, and the plan
-review's findings D1 to D5 that wait for them.
+The clock driver latches the phase on the clock pins and makes its dead time
+with one RC ramp a phase, so each clock edge group has three switching events
+and a chopper period costs about 0.6 of its former CPU time (Design notes,
+Chopper period at 0.56 of its CPU). The driver has fewer devices than before,
+and ngspice draws the kit's mismatch in netlist order, so the sampled figures
+above come from new draws of the same spread, while the figures without
+mismatch moved by less than 0.001 % of gain (Design notes, Mismatch samples
+after the clock driver change).
+
+The CI run took 1588 s of wall time with at most four simulations at once on
+eight cores, and 98.8 CPU minutes, against the 125 that the single channel
+may take of the 180 CPU minutes a two-core machine can finish in two hours.
+The decks of f166235, before the clock driver changed, took 175.3, 174.8 and
+180.8 CPU minutes in the CI runs of d47ffe6, d2edeee and dab5186, which read
+the same decks, and f166235 itself took 167.7 CPU minutes (5203 s) on two
+cores. Summed over their runs, psrr took about 70 of those minutes and full
+scale 48. The pending list (`signoff/pending`) holds the model's CH1 injection
+term and its chopped supply rejection at 1 kHz, which it does not yet predict,
+and the specification's later work, not built yet: the bridge-offset DAC, the
+two-channel version, and the review findings D1 to D5 and C2 to C4 that wait
+for them.
 
 ## Using the design
 
