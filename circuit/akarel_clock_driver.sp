@@ -42,8 +42,9 @@ xmn13 qbn qn vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmp7 qbn qn vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 * output stages
-* 3u/8u give edges of about 1 ns into today's 0.3 pF a pin and about 3 ns into the
-* 0.9 pF that two channels and the DAC's choppers will add up to.
+* 3u/8u give 10-90% edges of 0.7 ns falling and 2.9 ns rising into today's 0.3 pF a pin,
+* and 1.8 ns and 4.3 ns into the 0.9 pF of two channels and the DAC's choppers.
+* The rising edge is slower because the receiver follows the ramp.
 * The complements take one small inverter more.
 xmn14 p1 on1b vss vss sg13_hv_nmos w=3u l=0.45u ng=1
 xmp8 p1 on1b vdd vdd sg13_hv_pmos w=8u l=0.45u ng=1

@@ -50,8 +50,9 @@ The bench clock is 20 kHz with the two phases separated by gaps. The clock
 driver latches the phase on the clock pins, so a gap of any length, or a
 stopped clock, holds the last phase. Each phase starts an RC ramp (rppd into a
 MIM capacitor) when it is latched, so the driver makes its own dead time
-between p1 and p2 (90 ns at tt, 105 ns at ss_cold, 78 ns at ff_hot, and 73 ns
-to 116 ns at the crossings) and switches q and qb inside it.
+between p1 and p2 (90 ns at tt, 105 ns at ss_cold, 78 ns at ff_hot) and
+switches q and qb inside it. At the seven crossings of ``signoff/crossings.toml``
+its bench reads 73 ns to 116 ns (schematic, ``signoff sim`` outside CI).
 
 The output carries a square-wave ripple of G·Vos at the chopper frequency,
 where Vos is the raw offset of the transconductors, so a reading must be

@@ -2,9 +2,9 @@ Design notes
 ============
 
 Figures come from ``signoff sim`` runs of the named bench at tt unless a
-corner is given. Through "CPU time per bench" they are from the schematic, and
-after it from the extracted input stage (capacitance only) with the other
-blocks from their schematics.
+corner is given. Through "Start-up fault hidden by the node shunts" they are
+from the schematic, and later notes use the extracted drawn blocks
+(capacitance only) with the other blocks from their schematics.
 
 Common-mode loop margin of 38°
 ------------------------------
@@ -65,13 +65,6 @@ Start-up fault hidden by the node shunts
 shunts drew about 300 pA from the core's PMOS gate line and started it 200 µs
 to 700 µs after the ramp. Only noise, loop, cmfb and psrr_hf now include the
 shunts (``bench/shunts.inc``), and the faulty supply current stays at 1.8 µA.
-
-CPU time per bench
-------------------
-
-The first whole run took about 250 CPU minutes. Chopping costs about 4.5 CPU
-minutes per simulated millisecond, and psrr took 40 % (99 CPU minutes over 10
-samples). Later notes record what cut it.
 
 Start-up fault without the zero-state keeper
 --------------------------------------------
@@ -276,8 +269,8 @@ Shorted resistor dummies in the merged gain network
 The merged gain network kept its four rppd dummies (both ends and body on
 vss). ``akarel/merge_fingers.py`` now drops a resistor whose terminals are all
 one net, as it does for MOS dummies, so the benches see 84 rppd instead of 88
-while the layout keeps its dummies. ``gain_network`` at tt
-reads 0.009867 % before and after.
+while the layout keeps its dummies. ``gain_network`` at tt reads 0.009867 %
+before and after (extracted, ``signoff sim``).
 
 Bias currents at ss_cold
 ------------------------
@@ -289,7 +282,8 @@ falls by 16 % (-20 °C) and the wcs rppd sheet rises by about 10 %, and tt sits
 biased from it stay in weak inversion, where gm is about I/(n·UT), so gm falls
 only with the resistor. The CI run of d47ffe6 read at ss_cold 32.4 nV/rtHz of
 noise against 60, 82.0 mV of output-stage headroom against 50, 65.7 µA after
-start-up against at least 30 and 86.2 dB of loop gain against 80, so the low
+start-up against at least 30 (these on the extracted blocks) and 86.2 dB of
+loop gain from the model against 80, so the low
 current leaves those rows their margins.
 
 Clock driver with one ramp a phase
@@ -308,12 +302,13 @@ so the ramp is now an rppd of about 190 kΩ into 0.6 pF: 72.8 ns (ss_cold_bcs)
 to 116 ns (ss_hot) over the ten corners, 91.4, 105.9 and 79.2 ns at tt,
 ss_cold and ff_hot. ph1 carries the enable devices, and the duty error was
 -2.0 ns until xmp3 was made 0.7 µm against xmp2's 0.5 µm (0.4 ns at tt, 0.8 ns
-at ss_cold). The output stages are unchanged. Three times today's load
-(0.9 pF a pin, two channels and the DAC) will slow their edges from about
-1 ns to about 3 ns, inside the dead time. Run: ``signoff sim
-signoff/akarel.toml clock_driver --corner C`` and the same on
-``signoff/crossings.toml``. The driver's own bench takes 24 CPU s instead of
-72.
+at ss_cold). The output stages are unchanged, and a copy of the bench with
+0.9 pF a pin (two channels and the DAC) slows p2's rising edge from 2.9 ns to
+4.3 ns and p1's falling edge from 0.7 ns to 1.8 ns at tt, inside the dead
+time. The held-phase decks' nodesets named the old driver's nodes, and noise
+and loop stopped on a nodeset syntax error until they named the new ones.
+Run: ``signoff sim signoff/akarel.toml clock_driver --corner C`` and the same
+on ``signoff/crossings.toml`` (schematic).
 
 Clock stop held at 2 ns steps
 -----------------------------
@@ -331,10 +326,10 @@ Mismatch samples after the clock driver change
 ngspice draws the kit's mismatch in netlist order, and the clock driver now
 draws for 42 devices instead of 102, so every block after it gets new draws.
 Without mismatch the figures hardly moved (gain -0.0161 % against -0.0158 %,
-offset 0.0065 µV against 0.0018 µV, psrr 164.4 dB against 164.7 dB, at tt),
+offset 0.0065 µV against 0.0018 µV, psrr 164.4 dB against 164.7 dB, at tt, extracted, ``--samples 0``),
 and ``gm_ratio``, whose deck holds no clock driver, reads the same 10 samples
-as before. The sampled worst figures of the CI run of aa594c6 against that of
-d47ffe6 are gain at code 0010 -0.74 % against -0.58 %, full scale -0.65 %
+as before. The sampled worst figures (extracted) of the CI run of aa594c6
+against that of d47ffe6 are gain at code 0010 -0.74 % against -0.58 %, full scale -0.65 %
 against -0.76 %, offset 3.63 µV against 2.34 µV, unchopped offset 3.50 µV
 against 2.47 µV and psrr 125.6 dB against 127.0 dB. Gain and unchopped offset
 moved toward their limits by more than a tenth of their margins, from the

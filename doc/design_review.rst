@@ -83,7 +83,8 @@ Plan review
        period after it (three to four periods in the plan, cut once the
        records showed the amplifier settled within them; full scale waits a
        whole period); the table is corrected from measured times.
-     - CPU time per bench in the design notes, and ``.ci/run`` prints its CPU
+     - The per-bench table of the design notes (Chopper period at 0.56 of its
+       CPU), and ``.ci/run`` prints its CPU
        minutes beside its wall time. The CI run of commit e03d67e in a fresh
        clone took 161.7 CPU minutes against the budget of 180, with 250 ns
        steps, 20 ns breakpoints through the clock edges and ``trtol=2``; the
