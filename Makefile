@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 
-.PHONY: all setup test signoff plots long-records layout layout-png edge-steps clean
+.PHONY: all setup test signoff plots long-records layout layout-png edge-steps dac-netlist clean
 
 all: test signoff
 
@@ -53,6 +53,12 @@ bench/edge_steps.inc: akarel/edge_steps.py
 
 bench/clock_stop_steps.inc: akarel/edge_steps.py
 	$(PYTHON) -m akarel.edge_steps clock_stop > $@
+
+# circuit/akarel_offset_dac.sp is generated: the DAC's string, tree and sign cross
+dac-netlist: circuit/akarel_offset_dac.sp
+
+circuit/akarel_offset_dac.sp: akarel/offset_dac_tree.py
+	$(PYTHON) -m akarel.offset_dac_tree > $@
 
 layout: build/layout/akarel_input_stage.gds build/layout/akarel_gain_network.gds \
 	build/layout/akarel_output_stage.gds

@@ -300,3 +300,48 @@ def settling_time(time, wave, start, tolerance=0.05):
     if last + 1 >= len(time) or time[last + 1] >= time[-1] - 0.1 * (time[-1] - start):
         raise MeasurementError("wave has not settled before the end of the record")
     return float(time[last + 1] - start), final
+
+
+# offset DAC
+
+DAC_MAGNITUDES = 31
+
+
+def signed_transfer(by_code):
+    """Reorder the 64 sign-magnitude codes into the signed values -31 to +31.
+
+    by_code[c] is the figure at code c (d5 the sign, d4..d0 the magnitude);
+    value 0 is taken from code 0, and code 32, its negative twin, is left out.
+    """
+    by_code = np.asarray(by_code, dtype=float)
+    if by_code.shape != (2 * (DAC_MAGNITUDES + 1),):
+        raise MeasurementError(f"{len(by_code)} codes, {2 * (DAC_MAGNITUDES + 1)} expected")
+    negative = by_code[DAC_MAGNITUDES + 1 + np.arange(DAC_MAGNITUDES, 0, -1)]
+    positive = by_code[: DAC_MAGNITUDES + 1]
+    return np.concatenate((negative, positive))
+
+
+def dac_linearity(transfer):
+    """Steps of a transfer ordered by value, in units of its mean step.
+
+    Returns the number of steps that do not rise, the differential
+    nonlinearity farthest from zero (signed) and the mean step. A transfer
+    that falls overall has a negative mean step, and its steps then count
+    as not rising.
+    """
+    transfer = np.asarray(transfer, dtype=float)
+    if len(transfer) < 3:
+        raise MeasurementError("a transfer needs at least three values")
+    mean_step = (transfer[-1] - transfer[0]) / (len(transfer) - 1)
+    if mean_step == 0:
+        raise MeasurementError("the transfer does not move")
+    steps = np.diff(transfer)
+    dnl = steps / abs(mean_step) - 1
+    worst = dnl[np.argmax(np.abs(dnl))]
+    return int(np.sum(steps <= 0)), float(worst), float(mean_step)
+
+
+def farthest(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])

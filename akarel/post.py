@@ -11,14 +11,21 @@ from pathlib import Path
 import numpy as np
 
 from akarel.measure import (
-    CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, clock_edges, device_table, period_window,
-    phase_margin, read_table, settling_time, sine_amplitude, spice_number, step_overshoot, subcircuit_devices,
-    tian_loop_gain, two_pole_margin, window_mean,
+    CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, clock_edges, dac_linearity, device_table,
+    farthest, period_window, phase_margin, read_table, settling_time, signed_transfer, sine_amplitude, spice_number,
+    step_overshoot, subcircuit_devices, tian_loop_gain, two_pole_margin, window_mean,
 )
 
 DESIGN_GAIN = {"0000": 20.0, "0010": 100.0, "0100": 200.0, "1111": 320.0}
 STEP_INPUT = 5e-3
 HELD_STEP_AT = 25e-6
+
+# The DAC's step at the input is vdd / 20460: a unit of 20 mV / 31 at 3.3 V
+# at Gm3, divided by 4 (Gm3/Gm1).
+DAC_STEP_SHARE = 1 / 20460
+# full-code correction over vdd at tt, against which the corners' drift is read
+# (dac_codes at tt, schematic DAC and Gm3 with the drawn input stage)
+TT_FULL_CODE_PER_VDD = 1.5135e-3
 
 
 def run_dir():
@@ -116,18 +123,22 @@ def gain():
     return {"gain": measured, "error_pct": (measured / DESIGN_GAIN["0010"] - 1) * 100}
 
 
-def psrr():
-    table, time, out, vin = transient("psrr.txt", extra=["v(sup)"])
+def psrr(name="psrr.txt", frequency=1e3):
+    table, time, out, vin = transient(name, extra=["v(sup)"])
     _, seconds = clock_edges(time, table["v(ck1)"], table["v(ck2)"])
     start = seconds[0]
-    ripple = sine_amplitude(time, table["v(sup)"], 1e3, start, 2)
-    output = sine_amplitude(time, out, 1e3, start, 2)
+    ripple = sine_amplitude(time, table["v(sup)"], frequency, start, 2)
+    output = sine_amplitude(time, out, frequency, start, 2)
     referred = output / DESIGN_GAIN["0010"]
     return {
         "psrr_db": 20 * math.log10(ripple / referred),
         "supply_ripple_mv": ripple * 1e3,
-        "vin_ripple_uv": sine_amplitude(time, vin, 1e3, start, 2) * 1e6,
+        "vin_ripple_uv": sine_amplitude(time, vin, frequency, start, 2) * 1e6,
     }
+
+
+def psrr_cancel():
+    return psrr("psrr_cancel.txt", 2.5e3)
 
 
 def current():
@@ -295,11 +306,74 @@ def enable():
     }
 
 
+def dac_codes():
+    """Correction of every DAC code at the input, as the Gm3 current over Gm1's
+    transconductance, ordered by signed value."""
+    first = read_table(run_dir() / "dac_gm1.txt", ["first"])
+    span = first["scale"][-1] - first["scale"][0]
+    if span <= 0:
+        raise MeasurementError("dac_gm1.txt: the input sweep does not rise")
+    gm1 = (first["first"][-1] - first["first"][0]) / span
+    if gm1 == 0:
+        raise MeasurementError("dac_gm1.txt: Gm1 is zero")
+    codes = read_table(run_dir() / "dac_codes.txt", ["third", "supply"])
+    if len(codes["scale"]) != 64 or np.any(np.abs(codes["scale"] - np.arange(64)) > 1e-6):
+        raise MeasurementError("dac_codes.txt does not hold the codes 0 to 63")
+    correction = -(codes["third"] - codes["third"][0]) / gm1
+    transfer = signed_transfer(correction)
+    nonrising, dnl, step = dac_linearity(transfer)
+    vdd = float(np.mean(codes["supply"]))
+    zero = len(transfer) // 2
+    up, down = transfer[-1] - transfer[zero], transfer[zero] - transfer[0]
+    return {
+        "nonrising_steps": nonrising,
+        "dnl_worst_lsb": dnl,
+        "step_uv": step * 1e6,
+        "full_code_min_mv": min(up, down) * 1e3,
+        "full_code_per_vdd": (up + down) / 2 / vdd,
+        "drift_pct": farthest([up / vdd / TT_FULL_CODE_PER_VDD - 1, down / vdd / TT_FULL_CODE_PER_VDD - 1]) * 100,
+        "code32_uv": correction[32] * 1e6,
+        "gm1_us": abs(gm1) * 1e6,
+    }
+
+
+def offset_cancel():
+    """Output left by a bridge offset of each sign at the DAC's nearest code, in
+    DAC steps times the gain, and the gain from the step in the same record."""
+    step_out = DESIGN_GAIN["0010"] * supply() * DAC_STEP_SHARE
+    residual, error, bridge = {}, {}, {}
+    for sign in ("positive", "negative"):
+        table, time, out, vin = transient(f"offset_cancel_{sign}.txt", extra=["i(vsense)"])
+        before, after = step_windows(table, time)
+        residual[sign] = window_mean(time, out, *before) / step_out
+        gain, _ = step_gain(time, out, vin, before, after)
+        error[sign] = (gain / DESIGN_GAIN["0010"] - 1) * 100
+        bridge[sign] = window_mean(time, vin, *before)
+        if sign == "positive":
+            idd = window_mean(time, table["i(vsense)"], *before)
+    return {
+        "residual_steps": farthest(list(residual.values())),
+        "gain_error_pct": farthest(list(error.values())),
+        "bridge_positive_mv": bridge["positive"] * 1e3,
+        "bridge_negative_mv": bridge["negative"] * 1e3,
+        "idd_ua": idd * 1e6,
+    }
+
+
+def channel_disabled():
+    table = read_table(run_dir() / "channel_disabled.txt", ["i(vsense)", "v(ck1)", "v(ck2)"])
+    time = table["scale"]
+    _, seconds = clock_edges(time, table["v(ck1)"], table["v(ck2)"])
+    return {"idd_off_ua": window_mean(time, table["i(vsense)"], *period_window(seconds, 0, 1)) * 1e6}
+
+
 BENCHES = {
     "step": step, "offset": offset, "offset_phases": offset_phases, "gm_ratio": gm_ratio, "gain": gain, "psrr": psrr, "current": current,
     "noise": noise, "psrr_hf": psrr_hf, "loop": loop, "cmfb": cmfb, "startup": startup,
     "full_scale": full_scale, "clock_stop": clock_stop, "enable": enable,
     "overshoot": overshoot, "cm_step": cm_step, "headroom": headroom,
+    "dac_codes": dac_codes, "offset_cancel": offset_cancel, "psrr_cancel": psrr_cancel,
+    "channel_disabled": channel_disabled,
 }
 
 

@@ -1,4 +1,4 @@
-* bench bridge, amplifier supply sense, pin drives and loads
+* bench bridge and amplifier supply sense
 vsense sup vdd 0
 rb1 sup inp 10k
 rb2 inp 0 10k
@@ -7,16 +7,4 @@ rb4 inn bx 10k
 * bridge and wiring capacitance at the inputs
 cbp inp 0 1p
 cbn inn 0 1p
-rck1 ck1s ck1 1k
-rck2 ck2s ck2 1k
-ren ens en 10k
-eg0 gs0 0 sup 0 {g0}
-eg1 gs1 0 sup 0 {g1}
-eg2 gs2 0 sup 0 {g2}
-eg3 gs3 0 sup 0 {g3}
-rg0 gs0 g0 10k
-rg1 gs1 g1 10k
-rg2 gs2 g2 10k
-rg3 gs3 g3 10k
-cl1 outp 0 5p
-cl2 outn 0 5p
+.include $ROOT/bench/pins.inc

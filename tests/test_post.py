@@ -134,15 +134,20 @@ def test_gain_error(run_dir):
     assert post.gain()["error_pct"] == pytest.approx(1.0, rel=1e-3)
 
 
-def test_psrr_of_known_ripple(run_dir):
+@pytest.mark.parametrize("bench, frequency, stop, output, expected", [
     # 15 mV supply ripple and 1.5 mV of output ripple at gain 100: 15 uV at the input, 60 dB
+    ("psrr", 1e3, 2.026e-3, 1.5e-3, 60.0),
+    # at 2.5 kHz, 0.15 mV of output ripple: 1.5 uV at the input, 80 dB
+    ("psrr_cancel", 2.5e3, 826e-6, 0.15e-3, 80.0),
+])
+def test_psrr_of_known_ripple(run_dir, bench, frequency, stop, output, expected):
     def supply(t):
-        return 3.3 + 15e-3 * np.sin(2 * math.pi * 1e3 * t)
+        return 3.3 + 15e-3 * np.sin(2 * math.pi * frequency * t)
 
-    chopped_record(run_dir / "psrr.txt", 2.026e-3,
-                   lambda t: 1.5e-3 * np.sin(2 * math.pi * 1e3 * t + 1.0) + square(t, 0.05),
+    chopped_record(run_dir / f"{bench}.txt", stop,
+                   lambda t: output * np.sin(2 * math.pi * frequency * t + 1.0) + square(t, output * 30),
                    lambda t: 0 * t, extra={"v(sup)": supply})
-    assert post.psrr()["psrr_db"] == pytest.approx(60.0, abs=0.01)
+    assert getattr(post, bench)()["psrr_db"] == pytest.approx(expected, abs=0.01)
 
 
 @pytest.mark.parametrize("order", [(0.5, -1.2), (-1.2, 0.5)])
