@@ -132,8 +132,10 @@ def run_deck(deck, parameters=None, probes=()):
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         try:
+            # ngspice reads $ROOT from the environment in the includes of includes
             result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=DECK_SECONDS)
+                                    stderr=subprocess.STDOUT, timeout=DECK_SECONDS,
+                                    env={**os.environ, "ROOT": str(ROOT)})
         except subprocess.TimeoutExpired:
             raise MeasurementError(f"{run.name} did not end within {DECK_SECONDS} s") from None
     errors = [line for line in log.read_text().splitlines() if line.lower().startswith("error")]
