@@ -1,9 +1,10 @@
 """Datasheet plots from the records of a sign-off run.
 
-Usage: python3 -m akarel.plots [RUN_FOLDER]
+Usage: python3 -m akarel.plots [RUN_FOLDER [CHANNEL_FOLDER]]
 
-RUN_FOLDER holds one folder per bench (default build/signoff/akarel/spec);
-the plots use the tt runs and are written to doc/.
+RUN_FOLDER holds one folder per bench of the single channel (default
+build/signoff/akarel/spec) and CHANNEL_FOLDER those of the channel with its
+DAC (default build/signoff/dual/spec). The plots are written to doc/.
 """
 
 import sys
@@ -16,6 +17,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from akarel import model  # noqa: E402
+from akarel.measure import signed_transfer  # noqa: E402
+from akarel.post import dac_transfer  # noqa: E402
 from akarel.measure import MeasurementError, phase_margin, read_table, tian_loop_gain  # noqa: E402
 
 OUT = Path("doc")
@@ -144,8 +147,31 @@ def psrr_plot(folder, blocks):
            "model from the block benches; psrr_hf bench at 10 MHz", "psrr.png")
 
 
+def dac_plot(folder):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2))
+    values = np.arange(-31, 32)
+    for corner in CORNERS:
+        correction, _, vdd = dac_transfer(folder / "dac_codes" / corner)
+        transfer = signed_transfer(correction)
+        left.plot(values, transfer * 1e3, "o-", color=COLOURS[corner], markersize=2, label=f"{corner}, {vdd:g} V")
+        step = (transfer[-1] - transfer[0]) / 62
+        right.plot(values[1:] - 0.5, np.diff(transfer) / step - 1, "o-", color=COLOURS[corner], markersize=2,
+                   label=corner)
+    left.set_xlabel("signed code")
+    left.set_ylabel("correction at the input (mV)")
+    left.legend(fontsize=7)
+    right.set_xlabel("signed code")
+    right.set_ylabel("DNL (LSB)")
+    right.legend(fontsize=7)
+    figure.suptitle("offset DAC and Gm3, referred to the input by Gm1 of each corner\n"
+                    "dac_codes bench; DAC and Gm3 schematic, input stage extracted", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "dac_transfer.png", dpi=80)
+
+
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/akarel/spec")
+    channel = Path(argv[2]) if len(argv) > 2 else Path("build/signoff/dual/spec")
     step_plot(folder)
     loop_plot(folder)
     blocks = corner_blocks(folder)
@@ -153,6 +179,7 @@ def main(argv):
     gain_plot(blocks)
     ripple_plot(blocks)
     psrr_plot(folder, blocks)
+    dac_plot(channel)
     return 0
 
 

@@ -306,23 +306,27 @@ def enable():
     }
 
 
-def dac_codes():
+def dac_transfer(folder):
     """Correction of every DAC code at the input, as the Gm3 current over Gm1's
-    transconductance, ordered by signed value."""
-    first = read_table(run_dir() / "dac_gm1.txt", ["first"])
+    transconductance, ordered by signed value, and the supply."""
+    first = read_table(folder / "dac_gm1.txt", ["first"])
     span = first["scale"][-1] - first["scale"][0]
     if span <= 0:
         raise MeasurementError("dac_gm1.txt: the input sweep does not rise")
     gm1 = (first["first"][-1] - first["first"][0]) / span
     if gm1 == 0:
         raise MeasurementError("dac_gm1.txt: Gm1 is zero")
-    codes = read_table(run_dir() / "dac_codes.txt", ["third", "supply"])
+    codes = read_table(folder / "dac_codes.txt", ["third", "supply"])
     if len(codes["scale"]) != 64 or np.any(np.abs(codes["scale"] - np.arange(64)) > 1e-6):
         raise MeasurementError("dac_codes.txt does not hold the codes 0 to 63")
     correction = -(codes["third"] - codes["third"][0]) / gm1
+    return correction, gm1, float(np.mean(codes["supply"]))
+
+
+def dac_codes():
+    correction, gm1, vdd = dac_transfer(run_dir())
     transfer = signed_transfer(correction)
     nonrising, dnl, step = dac_linearity(transfer)
-    vdd = float(np.mean(codes["supply"]))
     zero = len(transfer) // 2
     up, down = transfer[-1] - transfer[zero], transfer[zero] - transfer[0]
     return {

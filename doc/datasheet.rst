@@ -19,7 +19,7 @@ schematics. "Schematic" figures run one block's bench on its
 schematic alone. "Model" figures come from the behavioural model, whose
 parameters the model bench simulates at the same corner. Unless another run
 is named, every figure and plot comes from the sign-off run that CI made in a
-fresh clone on 2026-12-24 (commit aa594c6), which the README's tables also
+fresh clone on 2026-12-24 (commit 1a957b0), which the README's tables also
 come from.
 
 Pins
@@ -436,6 +436,126 @@ no useful figure there; the psrr bench's 125.6 dB worst of 10 samples comes from
 which the model does not carry (pending item ``model_psrr_1khz``).
 
 .. image:: psrr.png
+
+Bridge-offset DAC
+-----------------
+
+A die's bridge is never balanced: with 10 kΩ arms a 0.3 % arm mismatch leaves
+about 2.5 mV, which takes 0.8 V of output swing at gain 320. The channel
+(``circuit/akarel_channel.sp``) holds the amplifier's blocks with a
+sign-magnitude DAC and a third transconductor Gm3 that subtract up to about
+±5 mV at the input in steps of vdd/20 460 (0.161 mV at 3.3 V). akarel_cfia
+stays the single-channel amplifier without them. The channel takes its
+chopper phases as pins, because the two-channel version will drive two
+channels from one clock driver, and its benches drive it through one
+akarel_clock_driver.
+
+The DAC (``circuit/akarel_offset_dac.sp``, written by
+``akarel/offset_dac_tree.py``) is one rppd string of about 818 kΩ across the
+supply, opened at both ends by en. Tap 0 sits at vdd/2 and is vref, and 31
+units of 160 Ω rise above it, each vdd/5115. A five-level tree of single NMOS
+pass devices selects tap d4..d0, and a cross of four NMOS switches swaps the
+selected tap and vref when d5 is high. Magnitude 0 selects vref's own tap, so
+codes 0 and 32 both add nothing. The window's units are 30 µm wide, so rppd's
+end resistance, which has its own temperature coefficient and no corner
+shift, is 1.5 % of a unit.
+
+Gm3 (``circuit/akarel_offset_gm.sp``) is a plain NMOS pair whose sides are
+each one of Gm1's halves at Gm1's current, so Gm3/Gm1 is 1/4 by unit count and
+tracks over process and temperature. Its own chopper CH5 (on p1 and p2) sits
+at its gates and CH6 (on q and qb) at its drains, which feed the input
+stage's folding nodes. PMOS current sources carry the pair's DC current, so
+only its signal current passes CH6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Pin
+     - Function
+   * - d5
+     - sign: low adds a correction that cancels a positive v(inp, inn)
+   * - d4..d0
+     - magnitude, 0 to 31 steps
+
+For a bridge offset Vb the code is the nearest integer to Vb·20 460/vdd, with
+d5 set for a negative Vb. The correction scales with the supply, as the
+bridge's offset does, so one code serves every supply and the cancellation
+holds while the supply ripples.
+
+.. image:: dac_transfer.png
+
+The figures of the DAC come from the ``dac_codes`` bench (DAC and Gm3 from
+their schematics with the extracted input stage, choppers held, folding nodes
+held 0.4 V under vdd), and the channel's from benches that chop the channel
+with one clock driver. All are from the CI run named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Characteristic
+     - tt
+     - ss_cold
+     - ff_hot
+     - bench
+   * - step at the input (µV)
+     - 161.1
+     - 146.3
+     - 177.3
+     - dac_codes
+   * - full-code correction, the smaller sign (mV)
+     - 4.99
+     - 4.53
+     - 5.49
+     - dac_codes
+   * - full-code correction over vdd (×10⁻³)
+     - 1.5135
+     - 1.5118
+     - 1.5265
+     - dac_codes
+   * - DNL, worst step (LSB)
+     - -0.019
+     - -0.021
+     - -0.022
+     - dac_codes
+   * - output left by a ±4 mV bridge offset at code 25 (steps × gain)
+     - 0.53
+     - 0.55
+     - 0.55
+     - offset_cancel
+   * - gain error at code 0010 with the offset cancelled (%)
+     - -0.30
+     - -0.37
+     - -0.22
+     - offset_cancel
+   * - input noise at 20 kHz, DAC at code 0 (nV/rtHz)
+     - 34.4
+     - 33.1
+     - 37.1
+     - channel_noise
+   * - supply current, channel and clock driver (µA)
+     - 98.9
+     - 75.8
+     - 137.1
+     - offset_cancel
+   * - supply current with en low (µA)
+     - 0.001
+     - 0.0002
+     - 0.042
+     - channel_disabled
+
+At tt the supply rejection at 2.5 kHz with the offset cancelled is 103.8 dB
+(``psrr_cancel``), and the channel's residual offset at code 0 is 0.76 µV to
+3.50 µV over 5 samples (``channel_offset``). The 48.5 Ω arm imbalance makes
+vdd·48.5/40 097 (3.99 mV at tt), and code 25 corrects 25 steps, so the
+residual includes 0.26 of a step by design. Codes 0 and 32 differ by 4.3 µV
+at the input in ``dac_codes``, because the bench's 10 GΩ node shunts draw a
+little current through the tree.
+
+Gm1 sees the bridge's whole voltage, offset included, while Gm2 sees only the
+corrected signal, so their compressions no longer cancel. The linearity with
+the offset at each end of the range was not simulated in this release.
 
 Long records
 ------------

@@ -10,53 +10,47 @@ Common-mode loop margin of 38°
 ------------------------------
 
 ``cmfb`` read 38° at code 1111 with 0.4 pF feed-forward capacitors from each
-output to cm. Gm2's gate capacitance (about 0.8 pF a side) behind the two
-10.5 kΩ base halves puts a pole near 0.6 MHz at cm, at the crossover.
-With 2 pF each the margin is 63.6°, and ``loop`` stays at 75°.
+output to cm, because Gm2's gates behind the base halves put a pole near
+0.6 MHz at cm. With 2 pF each it reads 63.6°, and ``loop`` stays at 75°.
 
 Supply current of 1.9 µA with en low
 ------------------------------------
 
-The disabled output stage pulled its output gates to the rails, but the
-floating class-AB pairs kept their bias and conducted between those nodes.
-Their gates are now pulled off too, and ``enable`` reads 0.016 µA disabled.
+The floating class-AB pairs kept their bias with en low and conducted between
+the railed output gates. Their gates are pulled off too, and ``enable`` reads
+0.016 µA.
 
 Operating point lost in mismatch samples
 ----------------------------------------
 
 The operating point failed in most ``offset`` samples, because the bias core
-and the clock driver's phase latch each have more than one state. The bench
-clock now opens with ck1 high, transients start from a 1 µs supply ramp with
-``uic``, and the small-signal benches use ``rshunt=1e10``, which lowers the
-impedance of the output stage's gate nodes by under 2 %.
+and the phase latch have more than one state. The bench clock opens with ck1
+high, transients start from a 1 µs supply ramp with ``uic``, and the
+small-signal benches use ``rshunt=1e10``.
 
 Timestep too small at clock edges
 ---------------------------------
 
 Transients stopped at inp a few ns after a clock edge in up to 9 of 10
-mismatch samples. Input loading, ``method=trap``, ``vntol`` and ``reltol``
-moved the failure elsewhere, and ``trtol=1`` let the runs through (see
-Simulator settings for a two-core CI).
+mismatch samples. Input loading, ``method=trap`` and tolerances moved the
+failure elsewhere (Simulator settings for a two-core CI).
 
 Unchopped offset from the cascodes
 ----------------------------------
 
-``offset`` read 2.6 µV to 72 µV over the samples against the 30 µV limit.
-``offset_phases`` (clock held in each phase) gave an unchopped part of 49 µV
-at 1σ, and 5 µV without output stage mismatch. The cascodes sit after CH3 and
-CH4, so their Vgs mismatch is not chopped, and the output conductance of the
-recycling mirrors (0.24 V) and sinks (0.2 V) made it a current offset. The
-cascodes are now 112/4 µm (PMOS) and 56/4 µm (NMOS) with 0.33 V on the mirrors
-and 0.36 V on the sinks, and ``offset_phases`` reads 2 µV at 1σ (10 samples).
+``offset`` read up to 72 µV over the samples, and ``offset_phases`` gave an
+unchopped part of 49 µV at 1σ. The cascodes sit after CH3 and CH4, and the
+low Vds of the mirrors and sinks made their Vgs mismatch a current offset.
+Cascodes of 112/4 µm (PMOS) and 56/4 µm (NMOS), with 0.33 V on the mirrors
+and 0.36 V on the sinks, bring it to 2 µV at 1σ (10 samples).
 
 Bias block
 ----------
 
-Without its start-up device the core started at ff_hot on a 1 ms ramp from
-the leakage of the K = 4 device (see "Start-up fault without the zero-state
-keeper"). The bcs resistors add about 10 % to a nearly PTAT current, so the
-source resistor puts tt 7 % low (1.85 µA for 2 µA) and both extreme corners
-within ±30 % (``bias_startup``).
+Without its start-up device the core started at ff_hot from the K = 4
+device's leakage. The bcs resistors add about 10 % to a nearly PTAT current,
+so the source resistor puts tt 7 % low (1.85 µA for 2 µA) and both extreme
+corners within ±30 % (``bias_startup``).
 
 Start-up fault hidden by the node shunts
 ----------------------------------------
@@ -69,32 +63,26 @@ shunts (``bench/shunts.inc``), and the faulty supply current stays at 1.8 µA.
 Start-up fault without the zero-state keeper
 --------------------------------------------
 
-An off NMOS (xmn4) on ngate made the start-up fault fail at ff_hot, but
-lowered the bias block's supply current there by 0.4 %, so it was removed. The
-fault still fails ``startup_current`` at tt and ss_cold (1.76 µA and 1.09 µA
-after a 1 µs ramp, against 87.2 µA and 66.2 µA), and at ff_hot the core starts
-464 µs after the ramp (``signoff sim signoff/akarel.toml startup --corner C``).
+An off NMOS (xmn4) on ngate made the start-up fault fail at ff_hot too, but
+cost 0.4 % of the bias current there, so it was removed. The fault fails
+``startup_current`` at tt and ss_cold, and at ff_hot the core starts 464 µs
+after the ramp (``startup --corner C``).
 
 Bias restart read as 200 µs
 ---------------------------
 
-``bias_startup`` read 200 µs, its whole window, because the deck compared the
-supply current with its own final mean. Each output current is now compared
-with its value before en falls, and one under half its design current counts
-as not started. ``start_us`` reads 5.0 µs at tt, 5.7 µs at ss_cold and 4.2 µs
-at ff_hot, and 200 µs at every corner with the fault (``signoff sim
-signoff/akarel.toml bias_startup --corner C``).
+``bias_startup`` compared the supply current with its own final mean. Each
+output current is now compared with its value before en falls (4.2 µs to
+5.7 µs over the corners).
 
 Crossings of supply, temperature and passives
 ---------------------------------------------
 
 Each block's shortest bench ran once outside CI at the crossings below
 (``signoff sim signoff/crossings.toml BENCH --corner CORNER -j 2``). The first
-pass missed ``gain_network_codes`` (±0.1 %) at ff_hot_low (-0.143 %),
-ss_cold_bcs (-0.146 %) and ss_hot (-0.217 %), and ``psrr_10mhz`` (≥ 40 dB) at
-ff_hot_low (38.1 dB), ff_hot_wcs (36.9 dB) and tt_wcs (39.1 dB). The table
-is after the gain network change, with the CI corners from
-``signoff/akarel.toml``.
+pass missed ``gain_network_codes`` (±0.1 %) down to -0.217 % (ss_hot) and
+``psrr_10mhz`` (≥ 40 dB) down to 36.9 dB (ff_hot_wcs). The table is after the
+gain network change.
 
 ===========  ===============  =========  ========  ========
 corner       V, °C, passives  codes (%)  loop (°)  cmfb (°)
@@ -128,23 +116,19 @@ and under 1° of loop margin.
 Cases closed after the crossings
 --------------------------------
 
-With the final input stage, noise and psrr_hf found no operating point at
-ss_hot without nodesets, and read 40.6 nV/rtHz and 70.5 dB with
-``bench/held_op.inc``. The stretch row missed at five corners (37.3 dB at
+With the final input stage, noise and psrr_hf needed nodesets at ss_hot
+(``bench/held_op.inc``). The stretch row missed at five corners (37.3 dB at
 ff_hot_wcs) because the first drawing coupled dl 25.8 fF to g2n but dr 4.4 fF
 to g2p. Routed symmetrically (to 0.1 fF) it reads 70.5 dB to 75.5 dB.
-``gm_ratio`` held the folding nodes at 2.96 V at any supply, so Gm1 fell to
-39 µS at ss_hot, and at vdd - 0.4 V it reads 145 µS at tt. ``cmfb`` at
-ff_cold then found no operating point (Common-mode loop at ff_cold).
+``gm_ratio`` held the folding nodes at 2.96 V at any supply, and now holds
+them at vdd - 0.4 V.
 
 Operating point of the small-signal benches
 -------------------------------------------
 
-``loop`` and ``cmfb`` needed the transient fallback, because gmin and source
-stepping failed at ff_hot. Nodesets from the enabled phase 1 state
-(``bench/probed_top.inc``, ``bench/held_op.inc``) converge at every CI corner
-with margins unchanged to 0.1°. KLU failed some operating points and has no
-``.noise``, so every deck keeps Sparse.
+``loop`` and ``cmfb`` needed the transient fallback at ff_hot. Nodesets from
+the enabled phase 1 state (``bench/probed_top.inc``, ``bench/held_op.inc``)
+converge at every CI corner with margins unchanged to 0.1°.
 
 Simulator settings for a two-core CI
 ------------------------------------
@@ -373,3 +357,37 @@ clock_driver         75.3       31.6        3
 
 The 23 benches took 798 CPU s against 1287 s (0.62). CI, with every run of
 every configuration, took 98.8 CPU minutes in the run of aa594c6.
+
+DAC window 0.57 % wide
+----------------------
+
+The first DAC netlist put the window's share 0.57 % high, because the kit
+widens every rppd by 6 nm and its model by 6 nm more.
+``akarel/offset_dac_tree.py`` sizes with a 12 nm width offset, and the share
+is within 1e-5 of 31/5115 at tt (a DC deck, outside CI).
+
+Gm3 tail 2 % low
+----------------
+
+Gm3's tail first had seven 4.25 µm fingers (3.5 of the input stage's 8.5 µm
+tail units) and ran 2 % low, as narrow fingers carry less current at the same
+Vgs: Gm3/Gm1 read 0.2478. Four 7.44 µm fingers give 0.2526 at tt (a deck of
+Gm3 and the input stage, outside CI).
+
+Channel transient cost
+----------------------
+
+One ``offset_cancel`` record of the channel (151 µs, three chopper periods)
+took 29 CPU s at tt, against 18.0 s for the single channel's gain run, so a
+channel period costs 1.6 single ones and not the 1.2 that the plan counted.
+The DAC and Gm3 add 101 MOS devices (62 in the tree) and 33 rppd.
+``signoff run signoff/dual.toml`` took 21.0 CPU minutes.
+
+Model bench without ROOT
+------------------------
+
+The CI run of 6fed5e4 failed ``model_noise`` and ``loop_gain``, because the
+model bench replaced ``$ROOT`` in its decks' own lines only, and the noise
+deck's nodesets now include a second file. It now passes ROOT to ngspice, and
+``model --corner tt`` reads -0.013 dB and 86.8 dB again.
+

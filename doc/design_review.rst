@@ -4,7 +4,7 @@ Design review
 The plan was reviewed by reading only, before any circuit existed, and the
 findings below were fixed in the plan. A second reading later added three cases
 (S1 to S3), the review of the work beyond the specification added F1, and
-the review of the DAC, the crosstalk step and the simulation cost added C1. Each finding keeps the bench, test or run that guards it. "Not yet
+the review of the DAC, the crosstalk step and the simulation cost added C1 to C4. Each finding keeps the bench, test or run that guards it. "Not yet
 built" means that its guard is on the pending list (``signoff/pending``).
 
 Plan review
@@ -210,6 +210,67 @@ Work beyond the specification
        the three corners and the seven crossings), the model's loop gain at
        gain 100 (project row ``loop_gain``, at least 80 dB), ``full_scale`` at
        tt, ss_cold and ff_hot with 10 samples. Built.
+
+Bridge-offset DAC
+-----------------
+
+D1 to D4 and C4 concern the channel with its DAC and Gm3 (``signoff/dual.toml``).
+D5, C2 and C3 wait for the two-channel version and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Guard and state
+   * - D1
+     - Without an enable switch the DAC string draws 3 µA to 3.6 µA a channel
+       with en low, against 1 µA a channel.
+     - serious
+     - A PMOS switch at the top of the string and an NMOS one at the bottom,
+       both off with en low. Their on-resistance is taken off the end
+       resistors.
+     - Bench ``channel_disabled`` (channel and clock driver, en low, DAC at
+       code 31, clock running), project row ``channel_current_off`` at every
+       corner. Met.
+   * - D2
+     - A bench bridge offset made by a source in series with an arm does not
+       follow the supply while the DAC's correction does, so the supply
+       rejection with the offset cancelled reads 59 dB.
+     - serious
+     - The bench bridge's offset is a 48.5 Ω imbalance on one arm
+       (``bench/channel_fixture.inc``).
+     - Bench ``psrr_cancel`` (tt), project row ``psrr_cancel``, at least
+       80 dB. Met.
+   * - D3
+     - With a unit of 20 mV/32 the full code falls under 4.3 mV at ss_cold,
+       and a drift row in millivolts misses by ±10 %, because the correction
+       follows the supply.
+     - moderate
+     - The unit is 20 mV/31 of a 3.3 V supply, and the drift row judges the
+       full-code correction divided by vdd.
+     - Bench ``dac_codes`` at the three corners, project rows
+       ``dac_full_code`` and ``dac_drift``. Met.
+   * - D4
+     - A 6-level tree of transmission gates adds about 290 devices a channel,
+       more than the single channel holds, and every transient's CPU time
+       rises about 2.5 times.
+     - serious
+     - The DAC and Gm3 sit in the channel only, never in akarel_cfia, and the
+       tree is sign-magnitude with single NMOS pass devices (62).
+     - CI's printed CPU minutes (147.2 in the CI run of 1a957b0). One channel record cost
+       1.6 times the single channel's (Design notes, Channel transient cost).
+       Met.
+   * - C4
+     - In a 215 Ω unit 1 µm wide rppd's end resistance is a third of the unit
+       and moves the window's share of the string by about 1.4 % at ss_cold.
+     - moderate
+     - The units are 160 Ω and 30 µm wide, so their ends are 1.5 % of a
+       unit, at 4 µA in the string.
+     - Project row ``dac_drift`` at every corner (-0.16 % at ss_cold and +0.90 % at ff_hot in the CI run of 1a957b0; the window's share alone moves by -0.06 % at ss_cold in a DC deck of the DAC outside CI). Met.
 
 Simulation cost
 ---------------

@@ -19,11 +19,22 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
  clock driver: ck1, ck2 ─► p1, p1b, p2, p2b (CH1, CH2), q, qb (CH3, CH4)
 ```
 
+The channel that the two-channel version will hold twice (`akarel_channel`)
+adds a bridge-offset DAC and a third transconductor to the same blocks, and
+takes its chopper phases from an outside clock driver:
+
+```
+ vdd ─ en ─ Rtop ─┬─ 31 units ─┬─ Rbottom ─ en ─ vss       one rppd string, 4 µA
+                  │ taps 31..1  │ tap 0 = vref
+                  └─► 5-level NMOS tree (d4..d0) ─► sign cross (d5) ─► vdac, vref
+ vdac, vref ─► CH5 (p1, p2) ─► Gm3 pair, PMOS loads ─► CH6 (q, qb) ─► foldp, foldn
+```
+
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made in a
-fresh clone on 2026-12-24 (commit aa594c6), which ended in SIGNOFF PASS in all
-five configurations, at tt (3.3 V, 27 °C), ss_cold (ss,
+fresh clone on 2026-12-24 (commit 1a957b0), which ended in SIGNOFF PASS in all
+six configurations, at tt (3.3 V, 27 °C), ss_cold (ss,
 3.0 V, -20 °C, wcs passives) and ff_hot (ff, 3.6 V, 105 °C, bcs passives).
 Rows marked "extracted" simulate the whole amplifier with the input stage, the
 gain network and the output stage extracted from their layouts (Magic,
@@ -113,25 +124,60 @@ above come from new draws of the same spread, while the figures without
 mismatch moved by less than 0.001 % of gain (Design notes, Mismatch samples
 after the clock driver change).
 
-The CI run took 1588 s of wall time with at most four simulations at once on
-eight cores, and 98.8 CPU minutes, against the 125 that the single channel
-may take of the 180 CPU minutes a two-core machine can finish in two hours.
+The CI run took 2391 s of wall time with at most four simulations at once
+on eight cores, and 147.2 CPU minutes of the 180 that a two-core machine can
+finish in two hours. For part of it the machine also ran another sign-off
+of the channel, so the figure is high rather than low. The single channel's configurations took 98.8 in the CI
+run of aa594c6, against the 125 that they may take, and the channel with its
+DAC took 21.0 CPU minutes in `signoff run signoff/dual.toml` alone (Design notes, Channel transient cost), against
+the 45 that it and the two-channel version may take.
 The decks of f166235, before the clock driver changed, took 175.3, 174.8 and
 180.8 CPU minutes in the CI runs of d47ffe6, d2edeee and dab5186, which read
 the same decks, and f166235 itself took 167.7 CPU minutes (5203 s) on two
 cores. Summed over their runs, psrr took about 70 of those minutes and full
 scale 48. The pending list (`signoff/pending`) holds the model's CH1 injection
 term and its chopped supply rejection at 1 kHz, which it does not yet predict,
-and the specification's later work, not built yet: the bridge-offset DAC, the
-two-channel version, and the review findings D1 to D5 and C2 to C4 that wait
-for them.
+and the specification's later work not built yet: the two-channel version and
+the review findings D5, C2 and C3 that wait for it.
+
+### The channel with its bridge-offset DAC
+
+`signoff/dual.toml` runs the channel that the two-channel version will hold
+twice: the amplifier's blocks (the same three drawn and extracted) with the
+bridge-offset DAC and Gm3 from their schematics, chopped by one clock driver.
+Its rows are the project's own. The figures come from the same CI run, which
+ended in SIGNOFF PASS for this configuration too.
+
+| row | limit | tt | worst (where) | bench | state |
+|---|---|---|---|---|---|
+| correction steps over -31 to +31 that do not rise | 0 | 0 | 0 | dac_codes | met |
+| DNL of the correction, worst step | ±0.5 LSB | -0.019 | -0.022 (ff_hot) | dac_codes | met |
+| the same, 10 samples | ±0.5 LSB | -0.019 to -0.023 | -0.023 (tt sample 8) | dac_codes | met |
+| full-code correction at the input, the smaller sign | ≥ 4.3 mV | 4.99 | 4.53 (ss_cold) | dac_codes | met |
+| full-code correction over vdd against tt | ±2 % | +0.05 | +0.90 (ff_hot) | dac_codes | met |
+| output left by a ±4 mV bridge offset at code 25, in steps times the gain | ±1 | 0.53 | 0.55 (ss_cold) | offset_cancel | met |
+| gain at code 0010 in the same records | ±1.5 % | -0.30 | -0.37 (ss_cold) | offset_cancel | met |
+| supply rejection at 2.5 kHz with the offset cancelled | ≥ 80 dB | 103.8 | tt only | psrr_cancel | met |
+| input noise at 20 kHz, DAC at code 0, estimate from .noise | ≤ 60 nV/rtHz | 34.4 | 37.1 (ff_hot) | channel_noise | met |
+| residual offset, DAC at code 0, 5 samples | ≤ 30 µV | 0.76 to 3.50 | 3.50 (tt sample 4) | channel_offset | met |
+| supply current of the channel and its clock driver | ≤ 120 µA | 98.9 | tt only | offset_cancel | met |
+| the same with en low, DAC at code 31 | ≤ 1 µA | 0.001 | 0.042 (ff_hot) | channel_disabled | met |
+
+The DAC's step at the input is vdd/20 460, 161.1 µV at tt, 146.3 µV at
+ss_cold and 177.3 µV at ff_hot, and follows the bridge's offset with the
+supply. The sign bit and the magnitude's top bit crossed inside the DAC
+(`tests/faults/crossed_dac_sign.patch`) is caught by `dac_steps`. One
+channel record of three chopper periods costs 1.6 times the single channel's
+(Design notes, Channel transient cost).
 
 ## Using the design
 
 The pins, operation and main curves are in the datasheet (`doc/datasheet.rst`).
 
 The circuits are hand-written SPICE in `circuit/`, one block a file, with
-`circuit/akarel_cfia.sp` as the top level. The testbenches are plain ngspice
+`circuit/akarel_cfia.sp` as the top level of the single channel and
+`circuit/akarel_channel.sp` as the channel with its DAC. The DAC's netlist is
+generated by `akarel/offset_dac_tree.py` (`make dac-netlist`). The testbenches are plain ngspice
 decks in `bench/`, and `akarel/` holds the Python that turns their records into
 figures. The behavioural model is `akarel/model.py`. Its bench
 (`akarel/model_bench.py`, with its block decks in `bench/model/`) simulates the
@@ -152,12 +198,13 @@ packages for any of these tools that the machine lacks.
 | command | what it does |
 |---|---|
 | `make` | sets up the Python packages, runs the tests, then `make signoff` |
-| `make signoff` | draws and extracts the three drawn blocks, then `signoff run` on every configuration in `signoff/` (`akarel`, `crossings`, `gain_network`, `input_stage`, `output_stage`), at most four simulations at once |
+| `make signoff` | draws and extracts the three drawn blocks, then `signoff run` on every configuration in `signoff/` (`akarel`, `crossings`, `dual`, `gain_network`, `input_stage`, `output_stage`), at most four simulations at once |
 | `make test` | runs the pytest cases of the measurement code and the netlist tools |
 | `make layout` | draws the input stage, the gain network and the output stage into `build/layout/` (`layout/akarel_input_stage.py`, `layout/akarel_gain_network.py`, `layout/akarel_output_stage.py`) |
 | `make extracted` | extracts the three drawn blocks with Magic (`signoff extract`), and merges their parallel fingers and drops their shorted dummies for the benches (`akarel/merge_fingers.py`) |
 | `make layout-png` | redraws `doc/input_stage_layout.png`, `doc/gain_network_layout.png` and `doc/output_stage_layout.png` from the GDS (`layout/plot_layout.py`) |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
+| `make dac-netlist` | writes `circuit/akarel_offset_dac.sp` from `akarel/offset_dac_tree.py` |
 | `make long-records` | runs the model bench at tt, then the records too long for CI on the model (`akarel/records.py`): linearity at every code, a minute of chopped noise with the ripple, and its one-second drift; writes `doc/long_records.rst` and `doc/long_records.png` |
 | `signoff sim signoff/akarel.toml BENCH --corner tt` | one bench at one corner while designing |
 
