@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(CURDIR)/$(VENV)/bin
 
-.PHONY: all setup test signoff plots long-records layout layout-png edge-steps dac-netlist clean
+.PHONY: all setup test signoff plots long-records layout layout-png edge-steps dac-netlist dual-nodesets clean
 
 all: test signoff
 
@@ -59,6 +59,13 @@ dac-netlist: circuit/akarel_offset_dac.sp
 
 circuit/akarel_offset_dac.sp: akarel/offset_dac_tree.py
 	$(PYTHON) -m akarel.offset_dac_tree > $@
+
+# bench/dual_held_op.inc is generated: the amplifier's held-phase nodesets in
+# both channels of akarel_dual
+dual-nodesets: bench/dual_held_op.inc
+
+bench/dual_held_op.inc: akarel/dual_nodesets.py bench/held_amp.inc
+	$(PYTHON) -m akarel.dual_nodesets > $@
 
 layout: build/layout/akarel_input_stage.gds build/layout/akarel_gain_network.gds \
 	build/layout/akarel_output_stage.gds

@@ -12,8 +12,9 @@ import numpy as np
 
 from akarel.measure import (
     CHOPPER_PERIOD, MeasurementError, check_clock, chopped_mean, clock_edges, dac_linearity, device_table,
-    farthest, period_window, phase_margin, read_table, settling_time, signed_transfer, sine_amplitude, spice_number,
-    step_overshoot, subcircuit_devices, tian_loop_gain, two_pole_margin, window_mean,
+    farthest, period_window, phase_margin, read_table, rising_edges, settling_time, signed_transfer,
+    sine_amplitude, spice_number, step_overshoot, subcircuit_devices, tian_loop_gain, two_pole_margin,
+    window_mean,
 )
 
 DESIGN_GAIN = {"0000": 20.0, "0010": 100.0, "0100": 200.0, "1111": 320.0}
@@ -371,13 +372,134 @@ def channel_disabled():
     return {"idd_off_ua": window_mean(time, table["i(vsense)"], *period_window(seconds, 0, 1)) * 1e6}
 
 
+# the dual's records: each channel's outputs and inputs, then the clock
+DUAL_NAMES = ["v(outpa)", "v(outna)", "v(inpa)", "v(inna)", "v(outpb)", "v(outnb)", "v(inpb)", "v(innb)",
+              "v(ck1)", "v(ck2)"]
+
+
+def dual_transient(name, extra=()):
+    """The record, its time, its rising edges of ck1 and of ck2 and, for each
+    channel, its differential output, its output common mode and its
+    differential input."""
+    table = read_table(run_dir() / name, [*DUAL_NAMES, *extra])
+    time = table["scale"]
+    edges = clock_edges(time, table["v(ck1)"], table["v(ck2)"])
+    channels = {
+        side: {
+            "out": table[f"v(outp{side})"] - table[f"v(outn{side})"],
+            "cm": (table[f"v(outp{side})"] + table[f"v(outn{side})"]) / 2,
+            "vin": table[f"v(inp{side})"] - table[f"v(inn{side})"],
+        }
+        for side in ("a", "b")
+    }
+    return table, time, edges, channels
+
+
+# dual_step: channel a at gain code 0010 and DAC code +20, b at 0000 and code 0,
+# both bridges at -5 mV; each channel steps by 5 mV while the other holds
+DUAL_STEP = {"a": {"gain": "0010", "code": 20}, "b": {"gain": "0000", "code": 0}}
+DUAL_LEVEL_INPUT = -5e-3
+
+
+def dual_step():
+    """Each channel's step against 5 mV times its design gain, its level before
+    the step against (-5 mV less its correction) times the gain in DAC steps,
+    each output common mode against vdd / 2, and the dual's current, enabled
+    and with en low."""
+    table, time, (starts, seconds), channels = dual_transient("dual_step.txt", extra=["i(vsense)"])
+    step = supply() * DAC_STEP_SHARE
+    # both levels from ck2's first edge, then a's step (b holding), then b's
+    # step (a back at -5 mV), each from a ck1 edge
+    level = period_window(seconds, 0, 1)
+    after = {"a": period_window(starts, 1, 1), "b": period_window(starts, 3, 1)}
+    figures, errors, levels, commons = {}, [], [], []
+    for side, setting in DUAL_STEP.items():
+        gain = DESIGN_GAIN[setting["gain"]]
+        out = channels[side]["out"]
+        before = window_mean(time, out, *level)
+        change = window_mean(time, out, *after[side]) - before
+        errors.append((change / (STEP_INPUT * gain) - 1) * 100)
+        # a positive code takes its steps off the input
+        expected = (DUAL_LEVEL_INPUT - setting["code"] * step) * gain
+        levels.append((before - expected) / (step * gain))
+        for window in (level, after["a"], after["b"]):
+            commons.append((window_mean(time, channels[side]["cm"], *window) - supply() / 2) * 1e3)
+        figures[f"step_{side}_mv"] = change * 1e3
+        figures[f"level_{side}_v"] = before
+    figures["step_error_pct"] = farthest(errors)
+    figures["level_error_steps"] = farthest(levels)
+    figures["cm_error_mv"] = farthest(commons)
+    figures["idd_ua"] = window_mean(time, table["i(vsense)"], *level) * 1e6
+    off = read_table(run_dir() / "dual_off.txt", ["i(vsense)", "v(ck1)", "v(ck2)"])
+    _, seconds = clock_edges(off["scale"], off["v(ck1)"], off["v(ck2)"])
+    figures["idd_off_ua"] = window_mean(off["scale"], off["i(vsense)"], *period_window(seconds, 0, 1)) * 1e6
+    return figures
+
+
+def dual_gain():
+    """Each channel's gain with the choppers held, against its design gain."""
+    table = read_table(run_dir() / "dual_gain.txt", ["gain_a", "gain_b"])
+    figures, errors = {}, []
+    for side, setting in DUAL_STEP.items():
+        gain = float(np.abs(table[f"gain_{side}"][0]))
+        figures[f"gain_{side}"] = gain
+        errors.append((gain / DESIGN_GAIN[setting["gain"]] - 1) * 100)
+    figures["error_pct"] = farthest(errors)
+    return figures
+
+
+def crosstalk():
+    """Channel b's chopper-averaged output over two whole periods either side of
+    channel a's 20 mV step, referred to b's input, with a's step beside it."""
+    _, time, (starts, _), channels = dual_transient("crosstalk.txt")
+    before, after = period_window(starts, 0, 2), period_window(starts, 3, 2)
+    change = {side: window_mean(time, channels[side]["out"], *after) - window_mean(time, channels[side]["out"], *before)
+              for side in ("a", "b")}
+    return {
+        "change_uv": change["b"] / DESIGN_GAIN["0010"] * 1e6,
+        "b_level_mv": window_mean(time, channels["b"]["out"], *before) * 1e3,
+        "a_step_v": change["a"],
+    }
+
+
+def first_after(edges, start, name):
+    later = edges[edges > start]
+    if len(later) == 0:
+        raise MeasurementError(f"{name} crosses half the supply nowhere after {start * 1e6:g} us")
+    return float(later[0])
+
+
+def dual_clock():
+    """The clock driver's dead times at half the supply with 200 ns gaps in its
+    clock, and q's high time less its low time over a period with 1 us gaps,
+    as the clock driver bench measures them, here with both channels' load."""
+    names = ["v(xdut.p1)", "v(xdut.p2)", "v(xdut.q)"]
+    table = read_table(run_dir() / "dual_clock.txt", names)
+    time, half = table["scale"], supply() / 2
+
+    def rise(name, start):
+        return first_after(rising_edges(time, table[f"v(xdut.{name})"], half), start, name)
+
+    def fall(name, start):
+        return first_after(rising_edges(time, -table[f"v(xdut.{name})"], -half), start, name)
+
+    # each phase ends when the other clock rises: ck2 at 25.1 us, ck1 at 50.1, 100.5 and 150.5 us
+    return {
+        "dead_p1p2_ns": (rise("p2", 25.1e-6) - fall("p1", 25.1e-6)) * 1e9,
+        "dead_p2p1_ns": (rise("p1", 50.1e-6) - fall("p2", 50.1e-6)) * 1e9,
+        "q_duty_error_g1000_ns": (2 * fall("q", 125.5e-6) - rise("q", 100.5e-6) - rise("q", 150.5e-6)) * 1e9,
+    }
+
+
 BENCHES = {
     "step": step, "offset": offset, "offset_phases": offset_phases, "gm_ratio": gm_ratio, "gain": gain, "psrr": psrr, "current": current,
     "noise": noise, "psrr_hf": psrr_hf, "loop": loop, "cmfb": cmfb, "startup": startup,
     "full_scale": full_scale, "clock_stop": clock_stop, "enable": enable,
     "overshoot": overshoot, "cm_step": cm_step, "headroom": headroom,
     "dac_codes": dac_codes, "offset_cancel": offset_cancel, "psrr_cancel": psrr_cancel,
-    "channel_disabled": channel_disabled,
+    "channel_disabled": channel_disabled, "dual_step": dual_step,
+    "dual_gain": dual_gain, "crosstalk": crosstalk,
+    "dual_clock": dual_clock,
 }
 
 

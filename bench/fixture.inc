@@ -1,10 +1,5 @@
 * bench bridge and amplifier supply sense
+.include $ROOT/bench/bench_cells.inc
 vsense sup vdd 0
-rb1 sup inp 10k
-rb2 inp 0 10k
-rb3 sup inn 10k
-rb4 inn bx 10k
-* bridge and wiring capacitance at the inputs
-cbp inp 0 1p
-cbn inn 0 1p
+xbridge sup inp inn bx bench_bridge
 .include $ROOT/bench/pins.inc
