@@ -4,7 +4,7 @@ Usage: python3 -m akarel.plots [RUN_FOLDER [CHANNEL_FOLDER]]
 
 RUN_FOLDER holds one folder per bench of the single channel (default
 build/signoff/akarel/spec) and CHANNEL_FOLDER those of the channel with its
-DAC (default build/signoff/dual/spec). The plots are written to doc/.
+DAC and of the two-channel version (default build/signoff/dual/spec). The plots are written to doc/.
 """
 
 import sys
@@ -169,6 +169,23 @@ def dac_plot(folder):
     figure.savefig(OUT / "dac_transfer.png", dpi=80)
 
 
+def dual_plot(folder):
+    names = ["v(outpa)", "v(outna)", "v(outpb)", "v(outnb)"]
+    table = read_table(folder / "dual_step" / "tt" / "dual_step.txt", names)
+    time = table["scale"] * 1e6
+    figure, axis = plt.subplots(figsize=(7, 3.4))
+    for side, colour, label in (("a", "tab:red", "a: gain 100, code +20"), ("b", "tab:blue", "b: gain 20, code 0")):
+        out = (table[f"v(outp{side})"] - table[f"v(outn{side})"]) * 1e3
+        axis.plot(time, out, color=colour, linewidth=0.8, label=label)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("v(outp, outn) (mV)")
+    axis.legend(fontsize=7)
+    axis.set_title("dual_step at tt: bridges at -5 mV, a steps at 75.5 us and back, b at 175.5 us\n"
+                   "DAC and Gm3 schematic; " + EXTRACTED, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "dual_step.png", dpi=80)
+
+
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/akarel/spec")
     channel = Path(argv[2]) if len(argv) > 2 else Path("build/signoff/dual/spec")
@@ -180,6 +197,7 @@ def main(argv):
     ripple_plot(blocks)
     psrr_plot(folder, blocks)
     dac_plot(channel)
+    dual_plot(channel)
     return 0
 
 

@@ -229,16 +229,14 @@ psrr 113 of them; the next note brings it back within the budget.
 CPU time back within the budget
 -------------------------------
 
-Failure: the CI run of 02113c7 took 243.0 CPU minutes against 180, with full
-scale at three corners still to add. Cause: about 780 time points in each
-clock edge group, mostly device evaluation. Fixes, each run outside CI on the
-decks of 02113c7: KLU in every transient deck that needs no operating point
-(the same time points, psrr within 0.4 dB, 14 % to 25 % less CPU), records
-measured from ck2's first rising edge (gain and step 151 µs, offset 426 µs,
-psrr 2.026 ms, current 126 µs; figures moved by at most 6e-5 % of gain,
-4e-5 µV and 0.4 dB), start-up 300 µs past its ramp, and no ramp breakpoints
-in full scale. Run: the CI run of d47ffe6 took 175.3 CPU minutes, and the
-same decks took 174.8 and 180.8 in the CI runs of d2edeee and dab5186.
+Failure: the CI run of 02113c7 took 243.0 CPU minutes against 180. Cause:
+about 780 time points in each clock edge group, mostly device evaluation.
+Fixes, run outside CI on its decks: KLU in every transient deck that needs no
+operating point (14 % to 25 % less CPU), records measured from ck2's first
+rising edge (gain and step 151 µs, offset 426 µs, psrr 2.026 ms; figures
+moved by at most 6e-5 % of gain, 4e-5 µV and 0.4 dB), start-up 300 µs past
+its ramp, no ramp breakpoints in full scale. Run: the CI runs of d47ffe6,
+d2edeee and dab5186 took 175.3, 174.8 and 180.8 CPU minutes.
 
 Supply rejection at 10 MHz with the output stage drawn
 ------------------------------------------------------
@@ -310,14 +308,13 @@ Mismatch samples after the clock driver change
 ngspice draws the kit's mismatch in netlist order, and the clock driver now
 draws for 42 devices instead of 102, so every block after it gets new draws.
 Without mismatch the figures hardly moved (gain -0.0161 % against -0.0158 %,
-offset 0.0065 µV against 0.0018 µV, psrr 164.4 dB against 164.7 dB, at tt, extracted, ``--samples 0``),
-and ``gm_ratio``, whose deck holds no clock driver, reads the same 10 samples
-as before. The sampled worst figures (extracted) of the CI run of aa594c6
-against that of d47ffe6 are gain at code 0010 -0.74 % against -0.58 %, full scale -0.65 %
-against -0.76 %, offset 3.63 µV against 2.34 µV, unchopped offset 3.50 µV
-against 2.47 µV and psrr 125.6 dB against 127.0 dB. Gain and unchopped offset
-moved toward their limits by more than a tenth of their margins, from the
-draws and not from the driver.
+offset 0.0065 µV against 0.0018 µV, psrr 164.4 dB against 164.7 dB, at tt,
+extracted, ``--samples 0``). The sampled worst figures (extracted) of the CI
+run of aa594c6 against that of d47ffe6 are gain at code 0010 -0.74 % against
+-0.58 %, full scale -0.65 % against -0.76 %, offset 3.63 µV against
+2.34 µV, unchopped offset 3.50 µV against 2.47 µV and psrr 125.6 dB against
+127.0 dB. Gain and unchopped offset moved by more than a tenth of their
+margins, from the draws and not from the driver.
 
 Chopper period at 0.56 of its CPU
 ---------------------------------
@@ -338,25 +335,9 @@ taken. With the new driver a breakpoint window to +500 ns saved 4 % more, and
 the grid stays for its margin against the NaN.
 
 Every bench of ``signoff/akarel.toml`` at tt without mismatch, the two trees
-side by side, four runs at once (user and system CPU, benches over 40 s), with the runs of
-each in CI's ``signoff/akarel.toml`` spec check:
-
-==============  =========  =========  =======
-bench           f166235 s  now s      runs
-==============  =========  =========  =======
-offset              105.1       64.0       10
-gain                 46.1       29.1       24
-psrr                460.4      255.5       10
-step                 49.9       32.0        3
-startup              54.4       41.5        6
-full_scale          119.1       68.8       30
-clock_stop          118.4       71.5        3
-enable               92.1       60.8        3
-clock_driver         75.3       31.6        3
-==============  =========  =========  =======
-
-The 23 benches took 798 CPU s against 1287 s (0.62). CI, with every run of
-every configuration, took 98.8 CPU minutes in the run of aa594c6.
+side by side, four runs at once, took 798 CPU s against 1287 s (0.62), psrr
+255.5 s against 460.4 s. CI, with every run of every configuration, took
+98.8 CPU minutes in the run of aa594c6.
 
 DAC window 0.57 % wide
 ----------------------
@@ -391,3 +372,23 @@ model bench replaced ``$ROOT`` in its decks' own lines only, and the noise
 deck's nodesets now include a second file. It now passes ROOT to ngspice, and
 ``model --corner tt`` reads -0.013 dB and 86.8 dB again.
 
+
+Dual transient cost
+-------------------
+
+One ``dual_step`` record (251 µs, five chopper periods) took 117.4 CPU s at
+tt (``python3 -m akarel.profile``): 8400 time points accepted, 2147
+rejected, 30097 Newton iterations, 5317 equations. A dual period costs
+23.5 s, 3.9 single ones (gain run 18.0 s for three) against the plan's 2.5,
+and 2.4 channel periods. ``dual_clock`` at tt took 85 CPU s, as its deck
+keeps ``trtol=1``.
+
+Shared DAC bit, a trial
+-----------------------
+
+``tests/trials/shared_dac_bit.patch`` puts channel b's d4 on channel a's net
+(a at code +20). Run once outside CI (``signoff sim signoff/dual.toml
+dual_step --corner tt`` on a patched copy), b's level reads -152.6 mV against
+-100.0 mV, ``level_error_steps`` -16.3 against ±0.5, while the step error
+(+0.20 %) and the common mode (14.2 mV) pass. ``dual_level`` fails, as the
+plan's review finding C3 asks.
