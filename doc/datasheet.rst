@@ -19,7 +19,7 @@ schematics. "Schematic" figures run one block's bench on its
 schematic alone. "Model" figures come from the behavioural model, whose
 parameters the model bench simulates at the same corner. Unless another run
 is named, every figure and plot comes from the sign-off run that CI made in a
-fresh clone on 2026-12-24 (commit 1a957b0), which the README's tables also
+fresh clone on 2026-12-24 (commit dd6a621), which the README's tables also
 come from.
 
 Pins
@@ -446,8 +446,8 @@ about 2.5 mV, which takes 0.8 V of output swing at gain 320. The channel
 sign-magnitude DAC and a third transconductor Gm3 that subtract up to about
 ±5 mV at the input in steps of vdd/20 460 (0.161 mV at 3.3 V). akarel_cfia
 stays the single-channel amplifier without them. The channel takes its
-chopper phases as pins, because the two-channel version will drive two
-channels from one clock driver, and its benches drive it through one
+chopper phases as pins, because the two-channel version drives two channels
+from one clock driver, and its benches drive it through one
 akarel_clock_driver.
 
 The DAC (``circuit/akarel_offset_dac.sp``, written by
@@ -556,6 +556,110 @@ little current through the tree.
 Gm1 sees the bridge's whole voltage, offset included, while Gm2 sees only the
 corrected signal, so their compressions no longer cancel. The linearity with
 the offset at each end of the range was not simulated in this release.
+
+Two channels
+------------
+
+akarel_dual (``circuit/akarel_dual.sp``) reads two stress components of the
+die at once: two channels, each with its own bias core and start-up, input
+stage, output stage, CMFB, gain network, DAC and Gm3, and one clock driver
+that chops both in step, so nothing beats between them. One en enables both
+and parks the driver in phase 1. Each channel has its own gain and DAC code.
+Each of the six phase lines runs from the driver past both channels, with
+about 50 fF of estimated wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - function
+   * - vdd, vss
+     - 3.0 to 3.6 V supply of both channels and the driver
+   * - inpa, inna, inpb, innb
+     - bridge inputs of channel a and channel b, common mode near vdd/2
+   * - outpa, outna, outpb, outnb
+     - differential outputs, common mode vdd/2, 5 pF each
+   * - ck1, ck2
+     - the chopper clock of both channels, as the single channel's
+   * - en
+     - high enables both channels; low draws under 2 µA
+   * - ga3..ga0, gb3..gb0
+     - each channel's gain code, as g3..g0
+   * - da5..da0, db5..db0
+     - each channel's DAC code, as d5..d0
+
+The figures come from benches that feed both channels and both bench bridges
+from one supply through a shared 1 Ω (``bench/dual_fixture.inc``), from the CI
+run named above, with the DAC, Gm3 and clock driver from their schematics and
+the three drawn blocks extracted in each channel. In ``dual_step`` both
+bridges sit at -5 mV, channel a at gain 100 and code +20 and channel b at
+gain 20 and code 0. Channel a steps by 5 mV and back while b holds, then b
+steps while a holds.
+
+.. image:: dual_step.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Characteristic
+     - tt
+     - ss_cold
+     - ff_hot
+     - bench
+   * - step error, the farther channel (%)
+     - +0.15
+     - +0.17
+     - +0.08
+     - dual_step
+   * - level before the step against (-5 mV less the correction) × gain (steps × gain)
+     - -0.29
+     - -0.33
+     - -0.27
+     - dual_step
+   * - output common mode against vdd/2, the farthest (mV)
+     - 14.2
+     - 11.3
+     - 19.3
+     - dual_step
+   * - supply current, both channels and the driver (µA)
+     - 197.6
+     - 151.6
+     - 273.8
+     - dual_step
+   * - supply current with en low (µA)
+     - 0.002
+     - 0.0002
+     - 0.081
+     - dual_step
+   * - gain error at 1 kHz, choppers held, the farther channel (%)
+     - +0.06
+     - +0.05
+     - +0.05
+     - dual_gain
+   * - p1 to p2 dead time, both channels' load (ns)
+     - 91.1
+     - 105.6
+     - 79.0
+     - dual_clock
+   * - p2 to p1 dead time (ns)
+     - 90.2
+     - 104.4
+     - 78.2
+     - dual_clock
+   * - q duty error, 1 µs clock gaps (ns)
+     - 0.16
+     - 0.69
+     - 0.14
+     - dual_clock
+
+When channel a steps from -10 mV to +10 mV at gain 100, channel b's output
+averaged over two whole periods either side moves by 4.4 × 10⁻⁶ µV at its
+input (``crosstalk``, tt, both at gain 100). Without mismatch the coupling
+through the shared supply reaches b's differential output only through its
+own small asymmetry; mismatch was not sampled in this bench. The dead times
+with both channels' load are within 0.3 ns of the single driver's with
+0.3 pF a pin (90.2 and 91.4 ns at tt).
 
 Long records
 ------------

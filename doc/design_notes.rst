@@ -372,16 +372,16 @@ model bench replaced ``$ROOT`` in its decks' own lines only, and the noise
 deck's nodesets now include a second file. It now passes ROOT to ngspice, and
 ``model --corner tt`` reads -0.013 dB and 86.8 dB again.
 
-
 Dual transient cost
 -------------------
 
 One ``dual_step`` record (251 µs, five chopper periods) took 117.4 CPU s at
 tt (``python3 -m akarel.profile``): 8400 time points accepted, 2147
-rejected, 30097 Newton iterations, 5317 equations. A dual period costs
+rejected, 30097 iterations, 5317 equations. A dual period costs
 23.5 s, 3.9 single ones (gain run 18.0 s for three) against the plan's 2.5,
 and 2.4 channel periods. ``dual_clock`` at tt took 85 CPU s, as its deck
-keeps ``trtol=1``.
+keeps ``trtol=1``. ``signoff run signoff/dual.toml`` took 32.3 CPU minutes
+against 45, and CI 138.7 (CI run of dd6a621).
 
 Shared DAC bit, a trial
 -----------------------
@@ -390,5 +390,5 @@ Shared DAC bit, a trial
 (a at code +20). Run once outside CI (``signoff sim signoff/dual.toml
 dual_step --corner tt`` on a patched copy), b's level reads -152.6 mV against
 -100.0 mV, ``level_error_steps`` -16.3 against ±0.5, while the step error
-(+0.20 %) and the common mode (14.2 mV) pass. ``dual_level`` fails, as the
-plan's review finding C3 asks.
+(+0.20 %) and the common mode (14.2 mV) pass. ``dual_level`` fails, as review
+finding C3 asks.

@@ -215,7 +215,6 @@ Bridge-offset DAC
 -----------------
 
 D1 to D4 and C4 concern the channel with its DAC and Gm3 (``signoff/dual.toml``).
-D5, C2 and C3 wait for the two-channel version and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +260,7 @@ D5, C2 and C3 wait for the two-channel version and stand on the pending list.
      - serious
      - The DAC and Gm3 sit in the channel only, never in akarel_cfia, and the
        tree is sign-magnitude with single NMOS pass devices (62).
-     - CI's printed CPU minutes (147.2 in the CI run of 1a957b0). One channel record cost
+     - CI's printed CPU minutes (147.2 in the CI run of 1a957b0, 138.7 in that of dd6a621). One channel record cost
        1.6 times the single channel's (Design notes, Channel transient cost).
        Met.
    * - C4
@@ -271,6 +270,46 @@ D5, C2 and C3 wait for the two-channel version and stand on the pending list.
      - The units are 160 Ω and 30 µm wide, so their ends are 1.5 % of a
        unit, at 4 µA in the string.
      - Project row ``dac_drift`` at every corner (-0.16 % at ss_cold and +0.90 % at ff_hot in the CI run of 1a957b0; the window's share alone moves by -0.06 % at ss_cold in a DC deck of the DAC outside CI). Met.
+
+Two channels
+------------
+
+D5 and C3 concern akarel_dual, two channels and one clock driver
+(``signoff/dual.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Guard and state
+   * - D5
+     - cm is the centre tap of a symmetric branch, so channel a's differential
+       signal puts nothing on it, and a planted cm_a to cm_b short is unseen
+       by the crosstalk bench without mismatch.
+     - moderate
+     - ``dual_step`` runs the channels at different gains (a at 0010, b at
+       0000) and DAC codes (+20 and 0) and checks each output common mode;
+       the planted fault is one that a bench catches: channel b's g1 pin on
+       channel a's g1 net.
+     - Fault ``tests/faults/shared_gain_pin.patch`` on project row
+       ``dual_gain`` (b reads 100 instead of 20) at every corner; rows
+       ``dual_step`` and ``dual_cm`` at every corner. Met.
+   * - C3
+     - With a at code +20 and b at 0, channel b's d4 on a's net corrects b by
+       16 steps, 52 mV at gain 20, before and after b's step alike, so the
+       step and the common mode pass.
+     - moderate
+     - ``dual_step`` also checks each channel's chopper-averaged level before
+       its step against (-5 mV less its correction) times the gain, within
+       half a step times the gain.
+     - Project row ``dual_level`` at every corner. The trial patch
+       ``tests/trials/shared_dac_bit.patch``, run once outside CI at tt,
+       reads -16.3 steps and fails it, while the step and the common mode
+       pass (Design notes, Shared DAC bit, a trial). Met.
 
 Simulation cost
 ---------------
@@ -295,3 +334,17 @@ Simulation cost
      - One gain run at tt side by side with the decks of f166235 (Design
        notes, Chopper period at 0.56 of its CPU), and CI's printed CPU minutes:
        98.8 in the CI run of aa594c6. Met.
+   * - C2
+     - A channel adds 97 MOS devices and a dual period costs about 2.5 single
+       ones, so with the g1 fault rerunning ``dual_step`` at three corners and
+       supply rejection at 1 kHz the DAC's and the dual's rows come to 37 to
+       49 CPU minutes.
+     - serious
+     - The g1 fault is caught by the held-phase ``.ac`` row ``dual_gain``;
+       ``offset_cancel`` takes its level and gain from one record;
+       ``psrr_cancel`` runs at 2.5 kHz over 16 periods; the crosstalk record
+       is six periods.
+     - One ``dual_step`` record timed at tt before the rows were settled:
+       3.9 single periods a dual period (Design notes, Dual transient cost),
+       and CI's printed CPU minutes: 138.7 in the CI run of dd6a621, of which
+       ``signoff/dual.toml`` alone takes 32.3 against 45. Met.

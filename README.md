@@ -19,9 +19,9 @@ so the folding current adds gm instead of being wasted. It runs from 3.0 to
  clock driver: ck1, ck2 ─► p1, p1b, p2, p2b (CH1, CH2), q, qb (CH3, CH4)
 ```
 
-The channel that the two-channel version will hold twice (`akarel_channel`)
-adds a bridge-offset DAC and a third transconductor to the same blocks, and
-takes its chopper phases from an outside clock driver:
+The two-channel version (`akarel_dual`) holds two channels (`akarel_channel`),
+each of which adds a bridge-offset DAC and a third transconductor to the same
+blocks and takes its chopper phases from an outside clock driver:
 
 ```
  vdd ─ en ─ Rtop ─┬─ 31 units ─┬─ Rbottom ─ en ─ vss       one rppd string, 4 µA
@@ -30,10 +30,20 @@ takes its chopper phases from an outside clock driver:
  vdac, vref ─► CH5 (p1, p2) ─► Gm3 pair, PMOS loads ─► CH6 (q, qb) ─► foldp, foldn
 ```
 
+One clock driver chops both channels in step, one en enables both, and each
+channel keeps its own bias core and start-up:
+
+```
+                     ┌─► channel a: inpa, inna ─► outpa, outna   ga3..ga0, da5..da0
+ ck1, ck2, en ─► clock driver ─► p1, p1b, p2, p2b, q, qb ─┤
+                     └─► channel b: inpb, innb ─► outpb, outnb   gb3..gb0, db5..db0
+ vdd ─ one supply for both channels (and, on the die, both bridges)
+```
+
 ## Results
 
 The figures below come from the whole sign-off run that `.ci/run` made in a
-fresh clone on 2026-12-24 (commit 1a957b0), which ended in SIGNOFF PASS in all
+fresh clone on 2026-12-24 (commit dd6a621), which ended in SIGNOFF PASS in all
 six configurations, at tt (3.3 V, 27 °C), ss_cold (ss,
 3.0 V, -20 °C, wcs passives) and ff_hot (ff, 3.6 V, 105 °C, bcs passives).
 Rows marked "extracted" simulate the whole amplifier with the input stage, the
@@ -124,25 +134,26 @@ above come from new draws of the same spread, while the figures without
 mismatch moved by less than 0.001 % of gain (Design notes, Mismatch samples
 after the clock driver change).
 
-The CI run took 2391 s of wall time with at most four simulations at once
-on eight cores, and 147.2 CPU minutes of the 180 that a two-core machine can
-finish in two hours. For part of it the machine also ran another sign-off
-of the channel, so the figure is high rather than low. The single channel's configurations took 98.8 in the CI
-run of aa594c6, against the 125 that they may take, and the channel with its
-DAC took 21.0 CPU minutes in `signoff run signoff/dual.toml` alone (Design notes, Channel transient cost), against
-the 45 that it and the two-channel version may take.
+The CI run took 2233 s of wall time with at most four simulations at once
+on eight cores, and 138.7 CPU minutes of the 180 that a two-core machine can
+finish in two hours. Its single-channel figures equal those of the CI run of
+1a957b0 to every printed digit. The single channel's configurations took 98.8
+CPU minutes in the CI run of aa594c6, against the 125 that they may take, and
+`signoff run -j 4 signoff/dual.toml` alone, on the decks of 05e47f7 that
+dd6a621 keeps, took 32.3 CPU minutes (21.0 for the channel with its DAC
+before the dual's rows came), against the 45 that the channel and the
+two-channel version may take.
 The decks of f166235, before the clock driver changed, took 175.3, 174.8 and
 180.8 CPU minutes in the CI runs of d47ffe6, d2edeee and dab5186, which read
 the same decks, and f166235 itself took 167.7 CPU minutes (5203 s) on two
 cores. Summed over their runs, psrr took about 70 of those minutes and full
 scale 48. The pending list (`signoff/pending`) holds the model's CH1 injection
 term and its chopped supply rejection at 1 kHz, which it does not yet predict,
-and the specification's later work not built yet: the two-channel version and
-the review findings D5, C2 and C3 that wait for it.
+and nothing of the specification that is not built.
 
 ### The channel with its bridge-offset DAC
 
-`signoff/dual.toml` runs the channel that the two-channel version will hold
+`signoff/dual.toml` runs the channel that the two-channel version holds
 twice: the amplifier's blocks (the same three drawn and extracted) with the
 bridge-offset DAC and Gm3 from their schematics, chopped by one clock driver.
 Its rows are the project's own. The figures come from the same CI run, which
@@ -170,14 +181,49 @@ supply. The sign bit and the magnitude's top bit crossed inside the DAC
 channel record of three chopper periods costs 1.6 times the single channel's
 (Design notes, Channel transient cost).
 
+### The two-channel version
+
+`akarel_dual` (`circuit/akarel_dual.sp`) is the second version of Akarel: two
+of the channels above and one clock driver, with one en. Its benches feed both
+channels and both bench bridges from one supply through a shared 1 Ω, so
+crosstalk goes through a shared supply as on the die. Its rows, in
+`signoff/dual.toml` too, are the project's own, and the figures come from the
+same CI run (the channels' DAC and Gm3 and the clock driver schematic, the
+three drawn blocks extracted in each channel).
+
+| row | limit | tt | worst (where) | bench | state |
+|---|---|---|---|---|---|
+| 5 mV step in each channel while the other holds -5 mV (a at gain 100, code +20; b at gain 20, code 0) | ±5 % | +0.15 | +0.17 (ss_cold) | dual_step | met |
+| each channel's level before its step against (-5 mV less its correction) × gain, in steps × gain | ±0.5 | -0.29 | -0.33 (ss_cold) | dual_step | met |
+| each channel's output common mode against vdd/2 | ±50 mV | 14.2 | 19.3 (ff_hot) | dual_step | met |
+| supply current of both channels and the clock driver | ≤ 240 µA | 197.6 | tt only | dual_step | met |
+| the same with en low | ≤ 2 µA | 0.002 | 0.081 (ff_hot) | dual_step | met |
+| each channel's gain at 1 kHz, choppers held | ±1.5 % | +0.06 | +0.06 (tt) | dual_gain | met |
+| channel b's change over two periods either side of a's 20 mV step at gain 100, at b's input | ±0.1 µV | 4.4 × 10⁻⁶ | tt only | crosstalk | met |
+| p1/p2 dead time, both directions, both channels' load | 50 to 150 ns | 90.2 and 91.1 | 78.2 (ff_hot) | dual_clock | met |
+| q duty error with 1 µs clock gaps, both channels' load | ±10 ns | 0.16 | 0.69 (ss_cold) | dual_clock | met |
+
+Channel b's g1 pin on channel a's g1 net in the top level
+(`tests/faults/shared_gain_pin.patch`) is caught by `dual_gain`: b then reads
+99.96 to 99.98 instead of 20 at the three corners (+400 %). Channel b's d4 on a's net
+(`tests/trials/shared_dac_bit.patch`), run once outside CI at tt, moves b's
+level by -16.3 steps and fails `dual_level`, while the step and the common
+mode pass (Design notes, Shared DAC bit, a trial). Without mismatch the
+crosstalk reaches channel b only through its own small asymmetry, so the
+figure is picovolts. One dual chopper period costs 3.9 single ones, against
+the plan's 2.5 (Design notes, Dual transient cost). The DAC, Gm3 and the top
+level are not drawn yet.
+
 ## Using the design
 
 The pins, operation and main curves are in the datasheet (`doc/datasheet.rst`).
 
 The circuits are hand-written SPICE in `circuit/`, one block a file, with
-`circuit/akarel_cfia.sp` as the top level of the single channel and
-`circuit/akarel_channel.sp` as the channel with its DAC. The DAC's netlist is
-generated by `akarel/offset_dac_tree.py` (`make dac-netlist`). The testbenches are plain ngspice
+`circuit/akarel_cfia.sp` as the top level of the single channel,
+`circuit/akarel_channel.sp` as the channel with its DAC and
+`circuit/akarel_dual.sp` as the two-channel version. The DAC's netlist is
+generated by `akarel/offset_dac_tree.py` (`make dac-netlist`), and the dual's
+held-phase nodesets by `akarel/dual_nodesets.py` (`make dual-nodesets`). The testbenches are plain ngspice
 decks in `bench/`, and `akarel/` holds the Python that turns their records into
 figures. The behavioural model is `akarel/model.py`. Its bench
 (`akarel/model_bench.py`, with its block decks in `bench/model/`) simulates the
@@ -205,6 +251,7 @@ packages for any of these tools that the machine lacks.
 | `make layout-png` | redraws `doc/input_stage_layout.png`, `doc/gain_network_layout.png` and `doc/output_stage_layout.png` from the GDS (`layout/plot_layout.py`) |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
 | `make dac-netlist` | writes `circuit/akarel_offset_dac.sp` from `akarel/offset_dac_tree.py` |
+| `make dual-nodesets` | writes `bench/dual_held_op.inc` from `akarel/dual_nodesets.py` and `bench/held_amp.inc` |
 | `make long-records` | runs the model bench at tt, then the records too long for CI on the model (`akarel/records.py`): linearity at every code, a minute of chopped noise with the ripple, and its one-second drift; writes `doc/long_records.rst` and `doc/long_records.png` |
 | `signoff sim signoff/akarel.toml BENCH --corner tt` | one bench at one corner while designing |
 
