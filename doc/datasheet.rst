@@ -180,13 +180,13 @@ and ff_hot is ff at 3.6 V and 105 °C with bcs passives.
      -
      - extracted
      - psrr
-   * - supply rejection at 10 MHz, choppers held
+   * - supply rejection at 10 MHz, choppers held, no mismatch
      - 49.7 dB
      - 46.3
      - 52.7
      - extracted
      - psrr_hf
-   * - the same from the model
+   * - the same from the model, no mismatch
      - 48.6 dB
      - 45.7
      - 51.2
@@ -430,7 +430,9 @@ With the choppers held, the model's rejection falls by 20 dB a decade to
 bench reads 49.7, 46.3 and 52.7 dB (``psrr.png``). Both fell by about 20 dB
 when the benches took the output stage's extraction, whose foldp and foldn
 wiring differ by 2.3 fF to the supply shields (Design notes, Supply rejection
-at 10 MHz with the output stage drawn). With the choppers running, the model has only the output stage's
+at 10 MHz with the output stage drawn). These figures are without mismatch;
+with the kit's mismatch, some samples at tt fall below the 40 dB stretch
+target. With the choppers running, the model has only the output stage's
 own coupling at 1 kHz, which is symmetric in the nominal circuit, so it gives
 no useful figure there; the psrr bench's 125.6 dB worst of 10 samples comes from mismatch,
 which the model does not carry (pending item ``model_psrr_1khz``).

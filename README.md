@@ -61,7 +61,7 @@ worst over the corners and mismatch samples that the row runs.
 | supply rejection, 1 kHz, 10 samples | ≥ 80 dB | 125.6 to 159.5 | 125.6 (tt sample 9) | psrr | extracted | met |
 | phase margin at gain 20 | ≥ 55° | 72.8 | 69.8 (ff_hot) | loop | extracted | met |
 | supply current | ≤ 120 µA | 86.5 | tt only | current | extracted | met |
-| supply rejection at 10 MHz (stretch) | ≥ 40 dB | 49.7 | 46.3 (ss_cold) | psrr_hf | extracted | met |
+| supply rejection at 10 MHz (stretch), no mismatch | ≥ 40 dB | 49.7 | 46.3 (ss_cold) | psrr_hf | extracted | met without mismatch. With mismatch, samples fall below 40 dB |
 | model noise against transistors | ±1.5 dB | -0.01 | -0.02 (ss_cold) | model | model, extracted | met |
 | 5 mV step at gain 100, tt | 475 to 525 mV | 499.9 | tt only | step | extracted | met |
 | 5 mV step at gain 100, every corner | 475 to 525 mV | 499.9 | 499.8 (ss_cold) | step | extracted | met |
