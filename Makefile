@@ -70,13 +70,13 @@ bench/dual_held_op.inc: akarel/dual_nodesets.py bench/held_amp.inc
 layout: build/layout/akarel_input_stage.gds build/layout/akarel_gain_network.gds \
 	build/layout/akarel_output_stage.gds
 
-build/layout/akarel_input_stage.gds: layout/akarel_input_stage.py
+build/layout/akarel_input_stage.gds: layout/akarel_input_stage.py layout/substrate_ties.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_input_stage.py
 
 build/layout/akarel_gain_network.gds: layout/akarel_gain_network.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_gain_network.py
 
-build/layout/akarel_output_stage.gds: layout/akarel_output_stage.py
+build/layout/akarel_output_stage.gds: layout/akarel_output_stage.py layout/substrate_ties.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/akarel_output_stage.py
 
 # doc/*_layout.png are generated: layout/plot_layout.py renders each drawn block's GDS

@@ -678,7 +678,7 @@ signed off by its own configuration (DRC, LVS and a row on its extraction).
 The pictures are drawn from the GDS by ``make layout-png``
 (``layout/plot_layout.py``).
 
-The input stage occupies 174.4 µm × 77.5 µm (13 514 µm², ``signoff run
+The input stage occupies 174.4 µm × 78.8 µm (13 741 µm², ``signoff run
 signoff/input_stage.toml``). The Gm1 and Gm2 input devices form one row of 32
 fingers of 25/4 µm with a dummy at each end, and each of the eight
 half-devices has four fingers placed about the row's common centroid. Below
@@ -688,7 +688,11 @@ finger pairs, in which each 1:3 mirror is centred on its own diode. CH1 and
 CH2 sit at the two ends as mirror images, and the two halves of CH3 sit at the
 ends of the mirror row. The signal tracks run in groups separated by vss
 tracks, so mirror-image nets are loaded equally, to within 0.1 fF on the gate
-and output nets.
+and output nets. Two bands of substrate ties, islands between the columns that
+cross them, run under a vss track below the tails' tracks and just under the
+track stack above the row, so that no part of the row is more than 20 µm from
+a tie (the kit's latch-up rule LU.b). The tails' s1 and s2 tracks each run
+between a vss track and itail.
 
 .. image:: input_stage_layout.png
 
@@ -715,6 +719,9 @@ NMOS beside them on each side, the output and floating-pair PMOS the next
 band, and the PMOS cascodes an ABBAABBAABBAABBA row, each row with dummies at
 its ends. The four compensation capacitors form a mirrored 2 × 2 block at the
 top. Every signal track runs between supply shields, which keeps ap and an
-within 0.4 fF and csp and csn within 0.2 fF of each other.
+within 0.4 fF and csp and csn within 0.2 fF of each other. A band of substrate
+ties under the vss shield just below the cascode band's devices keeps their
+upper parts within 20 µm of a tie, which the rails either side of that band
+do not.
 
 .. image:: output_stage_layout.png

@@ -392,3 +392,21 @@ dual_step --corner tt`` on a patched copy), b's level reads -152.6 mV against
 -100.0 mV, ``level_error_steps`` -16.3 against ±0.5, while the step error
 (+0.20 %) and the common mode (14.2 mV) pass. ``dual_level`` fails, as review
 finding C3 asks.
+
+N+ active areas over 20 µm from a substrate tie
+-----------------------------------------------
+
+The kit's latch-up rule LU.b, which the sign-off's DRC runs, passes an N+ area
+outside NWell when any part of it lies within 20 µm of a tie. Read for every
+part (measured on the GDS with a KLayout script kept outside the project), the
+middle of the input row (111 µm × 23 µm) and the top 3.3 µm of the output
+stage's cascode band were farther: the ties were at the rails and the row ends
+only, and the cascode band has 28 tracks above it and 15 below. The same
+measurement now finds no such part.
+Bands of ptap1 islands between the crossing columns (``layout/substrate_ties.py``)
+now run under vss tracks below and above the input row and below the cascode
+band. With the tie band first drawn under the stack's first vss track, g1p
+gained 0.25 fF more than g1n in ``signoff extract signoff/input_stage.toml``,
+so that band now sits just under the stack, and g1p and g1n differ by 0.03 fF.
+``signoff run signoff/input_stage.toml --only drc,lvs,pex`` and the same for
+the output stage pass.

@@ -1,13 +1,17 @@
 # Akarel input stage layout, drawn from the SG13_dev PCells
 import os
+import sys
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from substrate_ties import tie_band  # noqa: E402
 
 GDS = "build/layout/akarel_input_stage.gds"
 
 # input array: Gm1 and Gm2 halves as 25u/4u fingers
 ARRAY_W, ARRAY_L = 25, 4
 ARRAY_PITCH = ARRAY_L + 0.38
-ARRAY_X, ARRAY_Y = 0, 19.0
+ARRAY_X, ARRAY_Y = 0, 20.3
 
 # Drain of each pair of fingers, left to right. Every device has two pairs in each half
 # of the row around one centroid, and the row ends on g1p at one side and g1n at the other.
@@ -33,7 +37,7 @@ SWITCH_L = 0.45
 SWITCH_PITCH = SWITCH_L + 0.38
 QUAD_X = -12.96
 QUAD_GAP = 3.0
-NQUAD_Y = 36.4
+NQUAD_Y = 37.7
 CH3_X = 0.19
 
 CENTER = ARRAY_X + (32 * ARRAY_PITCH + 0.30) / 2
@@ -41,15 +45,20 @@ CENTER = ARRAY_X + (32 * ARRAY_PITCH + 0.30) / 2
 # routing tracks, centre lines, bottom to top
 # Every column that lands on a stack crosses all of it, and vss tracks split the upper stack
 # into groups, so each net has the same neighbours as its mirror image.
-TRACK_B = {"s1": 16.95, "itail": 17.6, "s2": 18.25}
+TRACK_B = {"s1": 17.6, "itail": 18.25, "s2": 18.9}
+# vss tracks either side of them, so that s1 and s2 have the same neighbours; the lower
+# one runs over a band of substrate ties, which with the band under the stack's first vss
+# track puts every part of the array within 20 um of a tie
+TIE_Y = 16.95
+SOURCE_SHIELDS = [TIE_Y, 19.55]
 STACK = ["vss", "g1p", "g1n", "vss", "g2p", "g2n", "vss", "xl", "dl", "dr", "xr", "vss"]
-STACK_Y0 = 45.15
+STACK_Y0 = 46.45
 TRACK_T = {net: STACK_Y0 + 0.65 * i for i, net in enumerate(STACK) if net != "vss"}
 SHIELDS = [STACK_Y0 + 0.65 * i for i, net in enumerate(STACK) if net == "vss"]
 STACK_LOW, STACK_HIGH = STACK_Y0 - 0.15, STACK_Y0 + 0.65 * (len(STACK) - 1) + 0.15
-TRACK_LOCAL = {"inp": 34.4, "inn": 35.05, "p1": 43.55, "p2": 44.2}
-LOCAL_SHIELDS = [33.75, 35.7]
-LOCAL_LOW = 33.6
+TRACK_LOCAL = {"inp": 35.7, "inn": 36.35, "p1": 44.85, "p2": 45.5}
+LOCAL_SHIELDS = [35.05, 37.0]
+LOCAL_LOW = 34.9
 STACK_Y = STACK_HIGH + 0.55
 MIRROR_Y = STACK_Y + 1.1
 CLOCK_Y0 = MIRROR_Y + MIRROR_W + 3.65
@@ -302,6 +311,10 @@ def edge_side(t):
     tap("ptap1", tap_x, ARRAY_Y, 1, ARRAY_W, t)
     rect("m1", tap_x + 0.08, ARRAY_Y, dummy_x + 0.23, array_top, t)
     rect("m1", tap_x + 0.08, 0.5, dummy_x - 0.2, ARRAY_Y + 1, t)
+    shield_x = (tap_x + dummy_x - 0.12) / 2
+    for y in SOURCE_SHIELDS:
+        via_stack(shield_x, y, "m1", "m2", t)
+        rect("m2", shield_x - 0.15, y - 0.15, CENTER, y + 0.15, t)
 
     # tail band contact and dummy
     rect("poly", tail_x - 0.75, TAIL_Y + 0.34, tail_x - 0.1, TAIL_Y + TAIL_L + 0.34, t)
@@ -368,6 +381,12 @@ for net, y in TRACK_CLOCK.items():
     rect("m2", QUAD_X - 2.0, y - 0.15, 2 * CENTER - QUAD_X + 2.0, y + 0.15)
     label("m2", net, QUAD_X - 1.85, y)
 label("m2", "itail", ARRAY_X - 0.05, TRACK_B["itail"])
+
+# substrate ties between the columns that cross the bands below and above the array: one
+# under the lower source shield, one just under the stack and joined to its first vss track,
+# so that g1p, next above that track, gains no more than g1n
+tie_band(layout, top, ARRAY_X - 5.2, 2 * CENTER - ARRAY_X + 5.2, TIE_Y)
+tie_band(layout, top, ARRAY_X - 5.2, 2 * CENTER - ARRAY_X + 5.2, SHIELDS[0], STACK_LOW - 0.2)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)

@@ -1,6 +1,10 @@
 # Akarel output stage layout, drawn from the SG13_dev PCells
 import os
+import sys
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from substrate_ties import tie_band  # noqa: E402
 
 GDS = "build/layout/akarel_output_stage.gds"
 
@@ -434,6 +438,10 @@ rect("nwell", left - 1.5, WELL_Y, right + 1.5, WELL_TOP)
 for band in (p1, p2):
     rect("psd", left + 1.0, band.y - 0.4, right - 1.0, band.y + band.height + 0.4)
 rect("tgo", left - 1.5, -0.5, right + 1.5, WELL_TOP + 0.5)
+
+# substrate ties under the vss shield next to the n2 devices, between the gate columns:
+# the rails either side of n2 are over 20 um from the top of its 14 um devices
+tie_band(layout, top, left + 1.0, right - 1.0, n2.y - 0.9)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
