@@ -22,6 +22,18 @@ is named, every figure and plot comes from the sign-off run that CI made in a
 fresh clone on 2026-12-24 (commit dd6a621), which the README's tables also
 come from.
 
+The substrate-tie bands of the input and output stages (Layout, below) were
+drawn after that run. The CI run of e84fb51, with them, passed in all six
+configurations, with the worst figures of the rows without mismatch within one
+unit of the last digit shown here. Magic now lists the input stage's devices
+in another order, so each mismatch sample falls on other devices. In that run
+the sampled rows read at tt: residual offset 0.44 to 4.08 µV, unchopped
+offset -2.31 to 3.78 µV, raw offset 652 µV standard deviation, gain error -0.45
+to +0.34 % (-0.52 to +0.36 % at ss_cold, -0.37 to +0.28 % at ff_hot), full-scale
+gain error -0.43 to +0.22 % (-0.52 to +0.23 % at ss_cold, -0.35 to +0.17 % at
+ff_hot), Gm1/Gm2 less 1 -0.27 to +0.43 %, supply rejection at 1 kHz 131.2 to
+157.6 dB, and the channel's residual offset 1.17 to 3.94 µV.
+
 Pins
 ----
 

@@ -53,6 +53,24 @@ bias, CMFB and clock driver from their schematics. Rows marked "schematic" run
 a block bench on its schematic alone. Each row names its bench; "worst" is the
 worst over the corners and mismatch samples that the row runs.
 
+The input and output stages' substrate-tie bands (Design notes, N+ active
+areas over 20 µm from a substrate tie) were drawn after that run. The CI run
+of e84fb51, with them, passed in all six configurations on 2026-12-25. Its
+worst figures for the rows without mismatch are within one unit of the last
+digit shown below (the common-mode loop margin reads 57.7° at ff_hot). Magic
+now lists the input stage's devices in another order, so each mismatch sample
+falls on other devices, and the sampled rows read: residual offset 0.44 to
+4.08 µV (tt sample 4 worst); gain error at tt -0.45 to +0.34 %, worst -0.52 %
+(ss_cold sample 7); supply rejection at 1 kHz 131.2 to 157.6 dB; full-scale
+gain error at tt -0.43 to +0.22 %, worst -0.52 % (ss_cold sample 7); unchopped
+offset -2.31 to 3.78 µV; Gm1/Gm2 -0.27 to +0.43 %; the channel's residual
+offset 1.17 to 3.94 µV. That run took 4480 s and 281.1 CPU minutes on eight
+cores, above the 180 that the budget allows, where the CI run of f7d028d,
+before the bands, took 134.3. On the machine of the later run
+the decks of f7d028d cost as much as those of e84fb51: `signoff sim
+signoff/akarel.toml psrr --corner tt --samples 2`, run outside CI, took 1040
+CPU s against 1038, and `step` at tt 58.0 CPU s against 59.2.
+
 | row | limit | tt | worst (where) | bench | netlist | state |
 |---|---|---|---|---|---|---|
 | input noise at 20 kHz, gain 100, estimate from .noise | ≤ 60 nV/rtHz | 33.6 | 36.3 (ff_hot) | noise | extracted | met |
