@@ -47,8 +47,8 @@ CENTER = ARRAY_X + (32 * ARRAY_PITCH + 0.30) / 2
 # into groups, so each net has the same neighbours as its mirror image.
 TRACK_B = {"s1": 17.6, "itail": 18.25, "s2": 18.9}
 # vss tracks either side of them, so that s1 and s2 have the same neighbours; the lower
-# one runs over a band of substrate ties, which with the band under the stack's first vss
-# track puts every part of the array within 20 um of a tie
+# one runs over a band of substrate ties, which with the band just under the stack puts
+# every part of the array within 20 um of a tie
 TIE_Y = 16.95
 SOURCE_SHIELDS = [TIE_Y, 19.55]
 STACK = ["vss", "g1p", "g1n", "vss", "g2p", "g2n", "vss", "xl", "dl", "dr", "xr", "vss"]

@@ -4,13 +4,14 @@
 # NWell within 20 um of a p+ substrate tie. A row of NMOS fingers 25 um tall,
 # or a band of them between wide groups of routing tracks, is farther than that
 # from the taps at its ends and at the rails, so a band of ptap1 islands runs
-# along it. The band lies under a vss Metal2 track: each island sits in a gap
+# along it, under or just beside a vss Metal2 track: each island sits in a gap
 # between the Metal1 columns that cross the band and reaches the track through
 # its own Via1.
 import klayout.db as db
 
-# clearances from the island to what is already drawn, um; wider than the
-# kit's minima on Metal1, so that a column gains little capacitance to vss
+# clearances from the island to what is already drawn (Metal1, Activ, GatPoly,
+# Cont, Via1), um; wider than the kit's minima on Metal1, so that a column
+# gains little capacitance to vss
 CLEARANCE = {(8, 0): 0.3, (1, 0): 0.3, (5, 0): 0.15, (6, 0): 0.2, (19, 0): 0.3}
 MIN_WIDTH = 0.8
 # an island no taller than its 0.3 um Metal1, which then stays under the track
@@ -38,7 +39,8 @@ def free_spans(layout, cell, x_low, x_high, y_low, y_high):
         x = max(x, right)
     if x < x_high:
         spans.append((x, x_high))
-    return [(left, min(right, x_high)) for left, right in spans if min(right, x_high) - left >= MIN_WIDTH]
+    spans = [(left, min(right, x_high)) for left, right in spans]
+    return [(left, right) for left, right in spans if right - left >= MIN_WIDTH]
 
 
 def tie_band(layout, cell, x_low, x_high, track_y, y=None):
