@@ -271,26 +271,15 @@ current leaves those rows their margins.
 Clock driver with one ramp a phase
 ----------------------------------
 
-Failure: the first clock driver (94 MOS, four RC delays, ``trtol=1`` in its
-bench) switched about ten nodes in each clock edge group, and a gain deck at tt with ideal pulses at the
-driver's outputs took 10 CPU s against 28 s, so the driver cost about 60 % of
-every chopping transient. Fix: ck1 and ck2 pull the nodes of a weak latch
-directly, and each phase has one ramp that starts when its phase is latched
-and is reset at once when it ends. The ramp sets the q latch at an NMOS
-threshold and turns on its phase's outputs at the receiver's threshold, so an
-edge group has three switching events (38 MOS, 2 rppd, 2 MIM). A long PMOS
-charging the ramp gave dead times from 65 ns (ff_cold) to 157 ns (ss_hot),
-so the ramp is now an rppd of about 190 kΩ into 0.6 pF: 72.8 ns (ss_cold_bcs)
-to 116 ns (ss_hot) over the ten corners, 91.4, 105.9 and 79.2 ns at tt,
-ss_cold and ff_hot. ph1 carries the enable devices, and the duty error was
--2.0 ns until xmp3 was made 0.7 µm against xmp2's 0.5 µm (0.4 ns at tt, 0.8 ns
-at ss_cold). The output stages are unchanged, and a copy of the bench with
-0.9 pF a pin (two channels and the DAC) slows p2's rising edge from 2.9 ns to
-4.3 ns and p1's falling edge from 0.7 ns to 1.8 ns at tt, inside the dead
-time. The held-phase decks' nodesets named the old driver's nodes, and noise
-and loop stopped on a nodeset syntax error until they named the new ones.
-Run: ``signoff sim signoff/akarel.toml clock_driver --corner C`` and the same
-on ``signoff/crossings.toml`` (schematic).
+Failure: the first clock driver (94 MOS, four RC delays) cost about 60 % of
+every chopping transient (a gain deck at tt took 28 CPU s, 10 s with ideal
+pulses at its outputs). Fix: ck1 and ck2 set a weak phase latch, and each
+phase starts one ramp, an rppd of about 190 kΩ into 0.6 pF (a PMOS gave 65 ns
+to 157 ns), that sets q and then the phase's outputs: three switching events
+an edge group. xmp3 at 0.7 µm against xmp2's 0.5 µm takes the duty error
+from -2.0 ns to 0.4 ns. Run: ``signoff sim signoff/akarel.toml clock_driver
+--corner C`` and the same on ``signoff/crossings.toml`` (schematic), 73 ns to
+116 ns over the ten corners.
 
 Clock stop held at 2 ns steps
 -----------------------------
@@ -319,25 +308,13 @@ margins, from the draws and not from the driver.
 Chopper period at 0.56 of its CPU
 ---------------------------------
 
-A gain run at tt without mismatch, profiled alone beside the same run from
-the decks of f166235 (``python3 -m akarel.profile``, extracted blocks, one
-thread), took 18.0 CPU s against 32.1 s. Time points fell from 6184 accepted
-and 1821 rejected to 5216 and 1310, Newton iterations from 24557 to 18884,
-equations from 2301 to 1844 and device evaluation from 24.9 s to 13.5 s. In
-each clock edge group the driver's zone (0.1 µs to 0.3 µs after the group's
-centre) holds 418 points against 520, and the first edge and gap 75 against
-122. Levers measured on the sample-1 gain deck before the driver changed:
-ideal pulses at the driver's outputs 0.35 times the CPU, plain resistors for
-the gain network 0.94, breakpoints from -120 ns to +320 ns only 0.96,
-``reltol=3e-4`` 0.75 (psrr sample 2 moved 0.46 dB), while ``reltol=1e-3``
-stopped two samples at the PSP NaN. The driver and the dropped dummies were
-taken. With the new driver a breakpoint window to +500 ns saved 4 % more, and
-the grid stays for its margin against the NaN.
-
-Every bench of ``signoff/akarel.toml`` at tt without mismatch, the two trees
-side by side, four runs at once, took 798 CPU s against 1287 s (0.62), psrr
-255.5 s against 460.4 s. CI, with every run of every configuration, took
-98.8 CPU minutes in the run of aa594c6.
+A gain run at tt without mismatch took 18.0 CPU s against 32.1 s on the decks
+of f166235 (``python3 -m akarel.profile``, extracted blocks, one thread), with
+5216 accepted points against 6184 and 13.5 s of device evaluation against
+24.9 s. Of the levers measured, the driver and the dropped dummies were taken;
+``reltol=3e-4`` moved psrr by 0.46 dB and ``reltol=1e-3`` stopped two samples
+at the PSP NaN. Every bench of ``signoff/akarel.toml`` at tt took 798 CPU s
+against 1287 s, and CI 98.8 CPU minutes in the run of aa594c6.
 
 DAC window 0.57 % wide
 ----------------------
@@ -396,17 +373,13 @@ finding C3 asks.
 N+ active areas over 20 µm from a substrate tie
 -----------------------------------------------
 
-The kit's latch-up rule LU.b, which the sign-off's DRC runs, passes an N+ area
-outside NWell when any part of it lies within 20 µm of a tie. Read for every
-part (measured on the GDS with a KLayout script kept outside the project), the
-middle of the input row (111 µm × 23 µm) and the top 3.3 µm of the output
-stage's cascode band were farther: the ties were at the rails and the row ends
-only, and the cascode band has 28 tracks above it and 15 below. The same
-measurement now finds no such part.
-Bands of ptap1 islands between the crossing columns (``layout/substrate_ties.py``)
-now run under vss tracks below and above the input row and below the cascode
-band. With the tie band first drawn under the stack's first vss track, g1p
-gained 0.25 fF more than g1n in ``signoff extract signoff/input_stage.toml``,
-so that band now sits just under the stack, and g1p and g1n differ by 0.03 fF.
-``signoff run signoff/input_stage.toml --only drc,lvs,pex`` and the same for
-the output stage pass.
+Failure: read for every part of each area (a KLayout measurement of the GDS
+kept outside the project), the middle of the input row and the top 3.3 µm of
+the output stage's cascode band lay over 20 µm from a substrate tie (LU.b),
+which the sign-off's deck passes when any part is within reach. Cause: ties at
+the rails and row ends only. Fix: rows of ptap1 islands between the crossing
+columns (``layout/substrate_ties.py``); the input row's upper row sits just
+under the stack, since under its first vss track g1p gained 0.25 fF over g1n
+(0.03 fF now, ``signoff extract``). Run: ``signoff run
+signoff/input_stage.toml --only drc,lvs,pex``, the same for the output stage,
+and the same measurement, which finds none now.

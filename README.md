@@ -64,12 +64,7 @@ falls on other devices, and the sampled rows read: residual offset 0.44 to
 (ss_cold sample 7); supply rejection at 1 kHz 131.2 to 157.6 dB; full-scale
 gain error at tt -0.43 to +0.22 %, worst -0.52 % (ss_cold sample 7); unchopped
 offset -2.31 to 3.78 µV; Gm1/Gm2 -0.27 to +0.43 %; the channel's residual
-offset 1.17 to 3.94 µV. That run took 4480 s and 281.1 CPU minutes on eight
-cores, above the 180 that the budget allows, where the CI run of f7d028d,
-before the bands, took 134.3. On the machine of the later run
-the decks of f7d028d cost as much as those of e84fb51: `signoff sim
-signoff/akarel.toml psrr --corner tt --samples 2`, run outside CI, took 1040
-CPU s against 1038, and `step` at tt 58.0 CPU s against 59.2.
+offset 1.17 to 3.94 µV.
 
 | row | limit | tt | worst (where) | bench | netlist | state |
 |---|---|---|---|---|---|---|
@@ -168,6 +163,13 @@ cores. Summed over their runs, psrr took about 70 of those minutes and full
 scale 48. The pending list (`signoff/pending`) holds the model's CH1 injection
 term and its chopped supply rejection at 1 kHz, which it does not yet predict,
 and nothing of the specification that is not built.
+
+The CI run of e84fb51 took 4480 s and 281.1 CPU minutes on eight cores, above
+the 180 that the budget allows, where the CI run of f7d028d, before the tie bands,
+took 134.3. On the machine of the later run the decks of f7d028d cost as much
+as those of e84fb51: `signoff sim signoff/akarel.toml psrr --corner tt
+--samples 2`, run outside CI, took 1040 CPU s against 1038, and `step` at tt
+58.0 CPU s against 59.2.
 
 ### The channel with its bridge-offset DAC
 
