@@ -27,7 +27,7 @@ drawn after that run. The CI run of e84fb51, with them, passed in all six
 configurations, with the worst figures of the rows without mismatch within one
 unit of the last digit shown here. Magic now lists the input stage's devices
 in another order, so each mismatch sample falls on other devices. In that run
-the sampled rows read at tt: residual offset 0.44 to 4.08 µV, unchopped
+the sampled rows read at tt (extracted): residual offset 0.44 to 4.08 µV, unchopped
 offset -2.31 to 3.78 µV, raw offset 652 µV standard deviation, gain error -0.45
 to +0.34 % (-0.52 to +0.36 % at ss_cold, -0.37 to +0.28 % at ff_hot), full-scale
 gain error -0.43 to +0.22 % (-0.52 to +0.23 % at ss_cold, -0.35 to +0.17 % at

@@ -59,7 +59,7 @@ of e84fb51, with them, passed in all six configurations on 2026-12-25. Its
 worst figures for the rows without mismatch are within one unit of the last
 digit shown below (the common-mode loop margin reads 57.7° at ff_hot). Magic
 now lists the input stage's devices in another order, so each mismatch sample
-falls on other devices, and the sampled rows read: residual offset 0.44 to
+falls on other devices, and the sampled rows read (extracted): residual offset 0.44 to
 4.08 µV (tt sample 4 worst); gain error at tt -0.45 to +0.34 %, worst -0.52 %
 (ss_cold sample 7); supply rejection at 1 kHz 131.2 to 157.6 dB; full-scale
 gain error at tt -0.43 to +0.22 %, worst -0.52 % (ss_cold sample 7); unchopped
